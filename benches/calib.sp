@@ -1,0 +1,54 @@
+silpend calibration at zero input, trimmed and untrimmed readout
+.include ../cells/silpend.spice
+.include ../sensor/sensor.spice
+.param vdd=1.2 vact=3.3
+.param tick=244.140625n
+.param t_en=1u
+.param cal_frames=29
+.param trimmed_frames=24
+.param untrimmed_frames=24
+.param t_bypass={t_en + (cal_frames + trimmed_frames + 0.2)*16*tick}
+.param t_stop={t_en + (cal_frames + trimmed_frames + untrimmed_frames + 1.5)*16*tick}
+.options method=gear reltol=1e-4
+
+* supplies, reference current and controls through real source impedances
+vsupply vdd_src 0 {vdd}
+rsupply vdd_src vdd 0.2
+vactsupply vact_src 0 {vact}
+ractsupply vact_src vact 0.2
+vrefsupply vref_src 0 {vdd}
+iref vref_src iref 10u
+vclk clk_src 0 pulse(0 {vdd} 0 1n 1n {tick/2-1n} {tick})
+rclk clk_src clk 50
+ven en_src 0 pwl(0 0 {t_en} 0 {t_en+5n} {vdd})
+ren en_src en 1k
+vbypass bypass_src 0 pwl(0 0 {t_bypass} 0 {t_bypass+5n} {vdd})
+rbypass bypass_src bypass 1k
+
+* free sensor at zero input
+vacc acc 0 0
+vclamp clamp 0 0
+vxset xset 0 0
+
+xdut vdd 0 vact iref clk en bypass e1 e2 mass pwm cal_done valid silpend
+xsensor e1 e2 mass acc xo clamp xset sensor
+
+* output loads: one standard-cell input each
+xload_pwm pwm_load pwm vdd 0 sg13g2_buf_1
+xload_done done_load cal_done vdd 0 sg13g2_buf_1
+xload_valid valid_load valid vdd 0 sg13g2_buf_1
+
+.tran 1n {t_stop}
+.control
+save v(pwm) v(cal_done) v(en) v(bypass) v(xo) v(vdd)
++ v(xdut.trim5) v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)
++ v(xdut.vcmi) v(xdut.vcmr) v(xdut.vcm) v(xdut.ib_ca) v(xdut.ib_comp) v(xdut.ib_pwm)
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata calib.txt v(pwm) v(cal_done) v(en) v(bypass) v(xo) v(vdd)
++ v(xdut.trim5) v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)
++ v(xdut.vcmi) v(xdut.vcmr) v(xdut.vcm) v(xdut.ib_ca) v(xdut.ib_comp) v(xdut.ib_pwm)
+.endc
+.end

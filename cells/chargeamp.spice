@@ -1,0 +1,81 @@
+.subckt chargeamp vdd vss ib vcmi vcmr sum out rst
+xloop vdd vss ib vcmi vcmr sum out rst sum chargeamp_loop
+.ends chargeamp
+
+* the ota inverting input is a port of its own, so that the stability
+* bench can open the loop between it and sum; chargeamp ties the two
+.subckt chargeamp_loop vdd vss ib vcmi vcmr sum out rst input
+
+* bias from ib
+xbias ib ib vss vss sg13_lv_nmos w=5u l=1u ng=1
+xbias_tail bias_p ib vss vss sg13_lv_nmos w=8u l=1u ng=1
+xbias_p bias_p bias_p vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1
+xbias_pcas_feed bias_pcas ib vss vss sg13_lv_nmos w=5u l=1u ng=1
+xbias_pcas_top pcas_mid bias_pcas vdd vdd sg13_lv_pmos w=2u l=2u ng=1
+xbias_pcas_bottom bias_pcas bias_pcas pcas_mid vdd sg13_lv_pmos w=2u l=0.5u ng=1
+xbias_ncas_feed bias_ncas bias_p vdd vdd sg13_lv_pmos w=6.25u l=0.5u ng=1
+xbias_ncas_bottom ncas_mid bias_ncas vss vss sg13_lv_nmos w=1u l=2u ng=1
+xbias_ncas_top bias_ncas bias_ncas ncas_mid vss sg13_lv_nmos w=1u l=0.5u ng=1
+
+* input pair, 320 uA each
+* gm/id 17.6 at l 0.3u, table pmos
+xtail tail bias_p vdd vdd sg13_lv_pmos w=400u l=0.5u ng=40
+xin_plus fold_plus vcmi tail vdd sg13_lv_pmos w=360u l=0.3u ng=36
+xin_minus fold_minus input tail vdd sg13_lv_pmos w=360u l=0.3u ng=36
+
+* folding sinks, 460 uA each
+* gm/id 14.5 at l 1u, table nmos; about 0.13 V of vds
+xsink_plus fold_plus ib vss vss sg13_lv_nmos w=230u l=1u ng=46
+xsink_minus fold_minus ib vss vss sg13_lv_nmos w=230u l=1u ng=46
+
+* cascodes, 140 uA a branch
+* gm/id 19.8 at l 1u, table nmos
+xcas_plus mirror bias_ncas fold_plus vss sg13_lv_nmos w=180u l=1u ng=18
+xcas_minus out bias_ncas fold_minus vss sg13_lv_nmos w=180u l=1u ng=18
+* low-voltage cascode mirror, gm/id 15.7 at l 0.5u, table pmos
+xload_plus load_plus mirror vdd vdd sg13_lv_pmos w=180u l=0.5u ng=18
+xload_minus load_minus mirror vdd vdd sg13_lv_pmos w=180u l=0.5u ng=18
+xpcas_plus mirror bias_pcas load_plus vdd sg13_lv_pmos w=240u l=0.5u ng=24
+xpcas_minus out bias_pcas load_minus vdd sg13_lv_pmos w=240u l=0.5u ng=24
+
+* non-overlapping phases from rst
+xrst_bar_n rst_bar rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xrst_bar_p rst_bar rst vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xnor_reset_n1 reset_pre rst_bar vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnor_reset_n2 reset_pre sense_on vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnor_reset_p1 reset_mid rst_bar vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+xnor_reset_p2 reset_pre sense_on reset_mid vdd sg13_lv_pmos w=4u l=0.13u ng=1
+xnor_sense_n1 sense_pre rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnor_sense_n2 sense_pre reset_on vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnor_sense_p1 sense_mid rst vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+xnor_sense_p2 sense_pre reset_on sense_mid vdd sg13_lv_pmos w=4u l=0.13u ng=1
+xreset_off_n reset_off reset_pre vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xreset_off_p reset_off reset_pre vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+xreset_on_n reset_on reset_off vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xreset_on_p reset_on reset_off vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+xsense_off_n sense_off sense_pre vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xsense_off_p sense_off sense_pre vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+xsense_on_n sense_on sense_off vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xsense_on_p sense_on sense_off vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+
+* reset switches
+* out and sum sit near vcmi in reset, so one nmos serves
+xshort out reset_on sum vss sg13_lv_nmos w=4u l=0.13u ng=1
+xplate_reset_n plate reset_on vcmr vss sg13_lv_nmos w=4u l=0.13u ng=1
+xplate_reset_p plate reset_off vcmr vdd sg13_lv_pmos w=8u l=0.13u ng=1
+
+* sense switch, in series with cf
+xplate_sense_n plate sense_on out vss sg13_lv_nmos w=10u l=0.13u ng=2
+xplate_sense_p plate sense_off out vdd sg13_lv_pmos w=20u l=0.13u ng=4
+
+* feedback capacitor, 12 pF in two halves
+xcf_a sum plate cap_cmim w=62.8u l=62.8u
+xcf_b sum plate cap_cmim w=62.8u l=62.8u
+
+* estimated wire load
+cw_tail tail vss 20f
+cw_fold_plus fold_plus vss 20f
+cw_fold_minus fold_minus vss 20f
+cw_mirror mirror vss 10f
+cw_plate plate vss 10f
+.ends chargeamp_loop

@@ -1,0 +1,62 @@
+"""Run a bench deck by hand at one corner, with the models and parameters that signoff would give it.
+
+usage: python3 scripts/devsim.py DECK RUNDIR [tt|ss|ff] [name=value ...]
+"""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = {
+    "tt": dict(process="tt", passive="typ", vdd=1.2, vact=3.3, temp=27),
+    "ss": dict(process="ss", passive="wcs", vdd=1.08, vact=3.0, temp=-20),
+    "ff": dict(process="ff", passive="bcs", vdd=1.32, vact=3.6, temp=85),
+}
+
+
+def inline(path, seen=()):
+    """The deck's text with the project's own includes read in and $ROOT set."""
+    lines = []
+    for line in path.read_text().replace("$ROOT", str(ROOT)).split("\n"):
+        match = re.match(r"""\.inc\w*\s+['"]?([^'"\s]+)""", line, re.I)
+        if match and not os.path.expandvars(match[1]).startswith(os.environ["PDK_ROOT"]):
+            other = (path.parent / match[1]).resolve()
+            if other not in seen:
+                lines += inline(other, (*seen, path))
+            continue
+        lines.append(line)
+    return lines
+
+
+def main():
+    deck, run = Path(sys.argv[1]).resolve(), Path(sys.argv[2])
+    corner = CORNERS[sys.argv[3] if len(sys.argv) > 3 else "tt"]
+    extra = dict(word.split("=", 1) for word in sys.argv[4:])
+    models = f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/ngspice/models"
+    run.mkdir(parents=True, exist_ok=True)
+    osdi = [f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/ngspice/osdi/{name}.osdi" for name in ("psp103", "r3_cmc", "mosvar")]
+    if (ROOT / "build/sensor/sensor.osdi").exists():
+        osdi.append(str(ROOT / "build/sensor/sensor.osdi"))
+    (run / ".spiceinit").write_text("set num_threads=1\n" + "".join(f"osdi {path}\n" for path in osdi))
+    body = inline(deck)
+    text = [body[0],
+            f".lib {models}/cornerMOSlv.lib mos_{corner['process']}",
+            f".lib {models}/cornerMOShv.lib mos_{corner['process']}",
+            f".lib {models}/cornerRES.lib res_{corner['passive']}",
+            f".lib {models}/cornerCAP.lib cap_{corner['passive']}",
+            f".lib {models}/cornerDIO.lib dio_{corner['process'] if corner['process'] != 'tt' else 'tt'}",
+            f".include {os.environ['PDK_ROOT']}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
+            f".option seed=1",
+            f".temp {extra.pop('temp', corner['temp'])}",
+            *[line for line in body[1:] if line.strip().lower() != ".end"],
+            f".param vdd={extra.pop('vdd', corner['vdd'])} vact={extra.pop('vact', corner['vact'])}",
+            *[f".param {name}={value}" for name, value in extra.items()],
+            ".end"]
+    (run / "deck.sp").write_text("\n".join(text) + "\n")
+    sys.exit(subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run).returncode)
+
+
+if __name__ == "__main__":
+    main()

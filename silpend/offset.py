@@ -1,0 +1,77 @@
+"""Figures of the calibration bench: calibration time, offsets with and without trim, and start-up."""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from silpend.reading import FRAME, frame_readings, frame_start, mean_reading_pct
+from silpend.waveform import MeasurementError, crossings, load
+
+BITS = [f"v(xdut.trim{bit})" for bit in range(5, -1, -1)]
+REFERENCES = ["v(xdut.vcmi)", "v(xdut.vcmr)", "v(xdut.vcm)", "v(xdut.ib_ca)", "v(xdut.ib_comp)", "v(xdut.ib_pwm)"]
+COLUMNS = ["v(pwm)", "v(cal_done)", "v(en)", "v(bypass)", "v(xo)", "v(vdd)", *BITS, *REFERENCES]
+
+
+def offset_pct(readings, averaged):
+    """The size of the zero-input reading, in % of full scale, whatever its sign."""
+    return abs(mean_reading_pct(readings, averaged))
+
+
+def trim_code(levels, vdd):
+    """The code that six bit levels, most significant first, stand for."""
+    if len(levels) != 6:
+        raise MeasurementError(f"{len(levels)} trim bits, not 6")
+    return sum(int(level > vdd / 2) << (5 - index) for index, level in enumerate(levels))
+
+
+def first_rise(time, value, level, what):
+    found = crossings(time, value, level, rising=True)
+    if len(found) == 0:
+        raise MeasurementError(f"{what} never rose")
+    return float(found[0])
+
+
+def figures(path, averaged=12):
+    time, wave = load(path, COLUMNS)
+    vdd = float(np.median(wave["v(vdd)"]))
+    enabled = first_rise(time, wave["v(en)"], vdd / 2, "en")
+    done = first_rise(time, wave["v(cal_done)"], vdd / 2, "cal_done")
+    bypass = first_rise(time, wave["v(bypass)"], vdd / 2, "cal_bypass")
+    start = frame_start(time, wave["v(pwm)"], vdd, done)
+    trimmed_frames = int((bypass - start) // FRAME)
+    trimmed = frame_readings(time, wave["v(pwm)"], vdd, start, trimmed_frames)
+    # the bypass passes a two-clock synchroniser, so the first whole frame after it is skipped
+    later = start + (trimmed_frames + 1) * FRAME
+    untrimmed = frame_readings(time, wave["v(pwm)"], vdd, later, int((time[-1] - later) // FRAME))
+    values = {
+        "cal_time_us": 1e6 * (done - enabled),
+        "offset_pct": offset_pct(trimmed, averaged),
+        "offset_untrimmed_pct": offset_pct(untrimmed, averaged),
+        "offset_signed_pct": mean_reading_pct(trimmed, averaged),
+        "offset_untrimmed_signed_pct": mean_reading_pct(untrimmed, averaged),
+        "trimmed_spread_pct": 100 * float(np.ptp(trimmed[-averaged:])),
+        "code": trim_code([np.interp(bypass, time, wave[bit]) for bit in BITS], vdd),
+    }
+    settle = enabled + 16 * FRAME
+    for name in REFERENCES:
+        label = name[7:-1]
+        at_16, final = (float(np.interp(moment, time, wave[name])) for moment in (settle, bypass))
+        values[f"{label}_frame16_v"] = at_16
+        values[f"{label}_final_v"] = final
+        values[f"{label}_frame16_error_mv"] = 1e3 * (at_16 - final)
+    return values
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        values = figures(folder / "calib.txt")
+    except MeasurementError as error:
+        sys.exit(f"calib: {error}")
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

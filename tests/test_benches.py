@@ -1,0 +1,65 @@
+import numpy as np
+import pytest
+
+from silpend import closedloop, offset
+from silpend.reading import FRAME, TICK
+from silpend.waveform import MeasurementError
+from synthetic import pwm, write_table
+
+
+def closedloop_table(path, readings, done_at):
+    time, request = pwm(readings, start=done_at, points_per_frame=400)
+    step = lambda moment: 1.2 * (time >= moment)
+    columns = {"v(pwm)": request, "v(cal_done)": step(done_at - 2 * TICK), "v(valid)": step(done_at + 10 * FRAME),
+               "v(xo)": np.full_like(time, -0.016), "v(vdd)": np.full_like(time, 1.2), "v(vact)": np.full_like(time, 3.3),
+               "i(vsupply)": np.full_like(time, -1.5e-3), "i(vactsupply)": np.full_like(time, -0.3e-3)}
+    write_table(path, time, columns)
+
+
+def test_closedloop_figures(tmp_path):
+    readings = [0.2] * 60 + [0.49] * 40
+    closedloop_table(tmp_path / "closedloop.txt", readings, 5e-6)
+    values = closedloop.figures(tmp_path / "closedloop.txt")
+    assert values["reading_pct"] == pytest.approx(49.0, abs=0.2)
+    assert values["power_mw"] == pytest.approx(1.2 * 1.5 + 3.3 * 0.3, rel=1e-3)
+    assert values["displacement_end_nm"] == pytest.approx(-16, abs=0.01)
+
+
+def test_closedloop_needs_cal_done(tmp_path):
+    readings = [0.49] * 100
+    closedloop_table(tmp_path / "closedloop.txt", readings, 5e-6)
+    text = (tmp_path / "closedloop.txt").read_text().split("\n")
+    names = text[0].split()
+    done = names.index("v(cal_done)")
+    rows = [" ".join("0" if index == done else word for index, word in enumerate(line.split())) for line in text[1:]]
+    (tmp_path / "closedloop.txt").write_text("\n".join([text[0], *rows]))
+    with pytest.raises(MeasurementError):
+        closedloop.figures(tmp_path / "closedloop.txt")
+
+
+def calib_table(path, trimmed, untrimmed, code):
+    enabled, done = 1e-6, 1e-6 + 29 * FRAME
+    readings = trimmed + [0.0] + untrimmed
+    time, request = pwm(readings, start=done, points_per_frame=400)
+    bypass = done + (len(trimmed) + 0.2) * FRAME
+    step = lambda moment: 1.2 * (time >= moment)
+    columns = {"v(pwm)": request, "v(cal_done)": step(done - TICK), "v(en)": step(enabled), "v(bypass)": step(bypass),
+               "v(xo)": np.zeros_like(time), "v(vdd)": np.full_like(time, 1.2)}
+    for index, bit in enumerate(range(5, -1, -1)):
+        columns[f"v(xdut.trim{bit})"] = np.full_like(time, 1.2 * ((code >> bit) & 1))
+    for name, final in (("vcmi", 0.3), ("vcmr", 0.6), ("vcm", 0.6), ("ib_ca", 0.5), ("ib_comp", 0.5), ("ib_pwm", 0.5)):
+        columns[f"v(xdut.{name})"] = final * (1 - np.exp(-(time - enabled).clip(0) / 5e-6))
+    write_table(path, time, columns)
+    return enabled, done
+
+
+def test_calib_figures(tmp_path):
+    trimmed, untrimmed = [0.01] * 12 + [-0.002] * 12, [0.05] * 12 + [0.012] * 12
+    enabled, done = calib_table(tmp_path / "calib.txt", trimmed, untrimmed, 41)
+    values = offset.figures(tmp_path / "calib.txt")
+    assert values["cal_time_us"] == pytest.approx(1e6 * (done - TICK - enabled), abs=0.01)
+    assert values["offset_pct"] == pytest.approx(0.2, abs=0.01)
+    assert values["offset_signed_pct"] == pytest.approx(-0.2, abs=0.01)
+    assert values["offset_untrimmed_pct"] == pytest.approx(1.2, abs=0.01)
+    assert values["code"] == 41
+    assert values["vcmi_frame16_error_mv"] == pytest.approx(0.0, abs=1e-2)
