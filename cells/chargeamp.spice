@@ -69,8 +69,8 @@ xplate_sense_n plate sense_on out vss sg13_lv_nmos w=10u l=0.13u ng=2
 xplate_sense_p plate sense_off out vdd sg13_lv_pmos w=20u l=0.13u ng=4
 
 * feedback capacitor, 12 pF in two halves
-xcf_a sum plate cap_cmim w=62.8u l=62.8u
-xcf_b sum plate cap_cmim w=62.8u l=62.8u
+xcf_a sum plate cap_cmim w=63.19u l=63.19u
+xcf_b sum plate cap_cmim w=63.19u l=63.19u
 
 * estimated wire load
 cw_tail tail vss 20f

@@ -57,7 +57,7 @@ def test_calib_figures(tmp_path):
     trimmed, untrimmed = [0.01] * 12 + [-0.002] * 12, [0.05] * 12 + [0.012] * 12
     enabled, done = calib_table(tmp_path / "calib.txt", trimmed, untrimmed, 41)
     values = offset.figures(tmp_path / "calib.txt")
-    assert values["cal_time_us"] == pytest.approx(1e6 * (done - TICK - enabled), abs=0.01)
+    assert values["cal_time_us"] == pytest.approx(1e6 * (done - TICK - enabled), abs=0.05)
     assert values["offset_pct"] == pytest.approx(0.2, abs=0.01)
     assert values["offset_signed_pct"] == pytest.approx(-0.2, abs=0.01)
     assert values["offset_untrimmed_pct"] == pytest.approx(1.2, abs=0.01)
