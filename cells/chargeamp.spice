@@ -7,15 +7,23 @@ xloop vdd vss ib vcmi vcmr sum out rst sum chargeamp_loop
 .subckt chargeamp_loop vdd vss ib vcmi vcmr sum out rst input
 
 * bias from ib
-xbias ib ib vss vss sg13_lv_nmos w=5u l=1u ng=1
-xbias_tail bias_p ib vss vss sg13_lv_nmos w=8u l=1u ng=1
+* the ib diode and the feed to the tail mirror sit under cascodes, so that
+* their vds matches the folding sinks: lv nmos gm/gds is only about 30
+xbias ib_low ib vss vss sg13_lv_nmos w=5u l=1u ng=1
+xbias_cas ib bias_ncas ib_low vss sg13_lv_nmos w=13u l=1u ng=1
+xtail_feed tail_feed_low ib vss vss sg13_lv_nmos w=8u l=1u ng=1
+xtail_feed_cas bias_p bias_ncas tail_feed_low vss sg13_lv_nmos w=20u l=1u ng=1
 xbias_p bias_p bias_p vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1
-xbias_pcas_feed bias_pcas ib vss vss sg13_lv_nmos w=5u l=1u ng=1
-xbias_pcas_top pcas_mid bias_pcas vdd vdd sg13_lv_pmos w=2u l=2u ng=1
-xbias_pcas_bottom bias_pcas bias_pcas pcas_mid vdd sg13_lv_pmos w=2u l=0.5u ng=1
-xbias_ncas_feed bias_ncas bias_p vdd vdd sg13_lv_pmos w=6.25u l=0.5u ng=1
-xbias_ncas_bottom ncas_mid bias_ncas vss vss sg13_lv_nmos w=1u l=2u ng=1
-xbias_ncas_top bias_ncas bias_ncas ncas_mid vss sg13_lv_nmos w=1u l=0.5u ng=1
+
+* cascode gate references, fed without cascodes so that they start
+xpcas_feed bias_pcas ib vss vss sg13_lv_nmos w=5u l=1u ng=1
+xpcas_top pcas_mid bias_pcas vdd vdd sg13_lv_pmos w=3u l=0.5u ng=1
+xpcas_bottom bias_pcas bias_pcas pcas_mid vdd sg13_lv_pmos w=17u l=0.5u ng=1
+xstart_feed bias_start ib vss vss sg13_lv_nmos w=5u l=1u ng=1
+xstart bias_start bias_start vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1
+xncas_feed bias_ncas bias_start vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1
+xncas_bottom ncas_mid bias_ncas vss vss sg13_lv_nmos w=3u l=1u ng=1
+xncas_top bias_ncas bias_ncas ncas_mid vss sg13_lv_nmos w=13u l=1u ng=1
 
 * input pair, 320 uA each
 * gm/id 17.6 at l 0.3u, table pmos

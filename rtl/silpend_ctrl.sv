@@ -125,7 +125,7 @@ module silpend_ctrl #(
         if (frame_end) begin
             case (state)
                 OFF: next_state = SETTLE;
-                SETTLE: if (frames == 8'(SETTLE_FRAMES - 1)) next_state = bypass ? SWAP : SEARCH;
+                SETTLE: if (frames == 8'(SETTLE_FRAMES - 1)) next_state = state_t'(bypass ? SWAP : SEARCH);
                 SEARCH: if (search_done) next_state = SWAP;
                 SWAP: next_state = RUN;
                 RUN: if (overload) next_state = RELEASE;
@@ -203,7 +203,7 @@ module silpend_ctrl #(
             if (frame_end) begin
                 en_ref <= next_state == SETTLE || next_state == SEARCH;
                 en_sensor <= next_state == RUN;
-                cal_done <= next_state == SWAP || next_state == RUN || next_state == RELEASE;
+                cal_done <= next_state == RUN || next_state == RELEASE;
             end
             // the select moves in the middle of the swap frame, with both pairs idle
             if (tick == 4'd8) sel <= state == SWAP || state == RUN || state == RELEASE;

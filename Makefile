@@ -1,0 +1,50 @@
+SHELL := /bin/bash
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CORNER ?= tt
+
+.PHONY: all build typical test pytest signoff pending corners core sweep clean
+
+all: build
+
+build: build/sensor/sensor.osdi build/cosim/silpend_ctrl_cosim.so build/gmid/sg13_lv_nmos.txt
+
+build/sensor/sensor.osdi: sensor/sensor.va
+	mkdir -p $(@D)
+	openvaf $< -o $@
+
+# vlnggen names the library after the first .v file
+build/cosim/silpend_ctrl_cosim.so: rtl/silpend_ctrl_cosim.v rtl/silpend_ctrl.sv
+	rm -rf $(@D) && mkdir -p $(@D)
+	cd $(@D) && ngspice -- vlnggen ../../rtl/silpend_ctrl_cosim.v ../../rtl/silpend_ctrl.sv > vlnggen.log 2>&1 \
+	  || { tail -40 vlnggen.log; exit 1; }
+	test -f $@
+
+build/gmid/sg13_lv_nmos.txt: scripts/gmid.py
+	python3 scripts/gmid.py --out build/gmid
+
+typical: build
+	signoff sim signoff/silpend.toml calib --corner $(CORNER)
+	signoff sim signoff/silpend.toml closedloop --corner $(CORNER)
+
+pytest:
+	python3 -m pytest -q tests
+
+signoff: build
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "== signoff/pending: open items"
+	@cat signoff/pending
+
+test: build pytest
+	@$(MAKE) --no-print-directory signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+
+corners core sweep:
+	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,45 @@
+.subckt bias vdd vss iref en ib_ca ib_comp ib_pwm vcmi vcmr vcm
+
+* enable
+xenable_n enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
+xenable_p enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* reference sink, stays on so the iref pin is always defined
+xreference iref iref vss vss sg13_lv_nmos w=4u l=2u ng=4 ; gm/id 9 at l 2u, table nmos
+
+* copy into the pmos mirror
+xcopy copy iref vss vss sg13_lv_nmos w=4u l=2u ng=4
+xcopy_switch pgate en copy vss sg13_lv_nmos w=1u l=0.13u
+xpmos_diode pgate pgate vdd vdd sg13_lv_pmos w=10u l=2u ng=4 ; gm/id 8 at l 2u, table pmos
+xpmos_off pgate en vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* block currents
+xout_ca ib_ca pgate vdd vdd sg13_lv_pmos w=10u l=2u ng=4
+xout_comp ib_comp pgate vdd vdd sg13_lv_pmos w=10u l=2u ng=4
+xout_pwm ib_pwm pgate vdd vdd sg13_lv_pmos w=10u l=2u ng=4
+
+* vcmr, 4.5k thevenin for the cf reset charge
+xvcmr_top vcmr_hi enb vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 ; about 60 ohm, 0.2% low
+xvcmr_upper vcmr_hi vcmr vss rppd w=1u l=34u
+xvcmr_lower vcmr vss vss rppd w=1u l=34u
+
+* vcm, 15k thevenin, settles the ramp reset charge within four ticks
+xvcm_top vcm_hi enb vdd vdd sg13_lv_pmos w=4u l=0.13u
+xvcm_upper vcm_hi vcm vss rppd w=0.5u l=57u
+xvcm_lower vcm vss vss rppd w=0.5u l=57u
+
+* vcmi, a quarter of vdd from four equal units
+xvcmi_top vcmi_hi enb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xvcmi_unit1 vcmi_hi vcmi_a vss rhigh w=0.5u l=21u
+xvcmi_unit2 vcmi_a vcmi_b vss rhigh w=0.5u l=21u
+xvcmi_unit3 vcmi_b vcmi vss rhigh w=0.5u l=21u
+xvcmi_unit4 vcmi vss vss rhigh w=0.5u l=21u
+
+* estimated wire load
+cw_iref iref vss 10f
+cw_pgate pgate vss 20f
+cw_vcmr vcmr vss 20f
+cw_vcm vcm vss 20f
+cw_vcmi vcmi vss 10f
+
+.ends bias
