@@ -1,18 +1,12 @@
 .subckt chargeamp vdd vss ib vcmi vcmr sum out rst
-xloop vdd vss ib vcmi vcmr sum out rst sum chargeamp_loop
-.ends chargeamp
-
-* the ota inverting input is a port of its own, so that the stability
-* bench can open the loop between it and sum; chargeamp ties the two
-.subckt chargeamp_loop vdd vss ib vcmi vcmr sum out rst input
 
 * bias from ib
-* the ib diode and the feed to the tail mirror sit under cascodes, so that
-* their vds matches the folding sinks: lv nmos gm/gds is only about 30
-xbias ib_low ib vss vss sg13_lv_nmos w=5u l=1u ng=1
-xbias_cas ib bias_ncas ib_low vss sg13_lv_nmos w=13u l=1u ng=1
-xtail_feed tail_feed_low ib vss vss sg13_lv_nmos w=8u l=1u ng=1
-xtail_feed_cas bias_p bias_ncas tail_feed_low vss sg13_lv_nmos w=20u l=1u ng=1
+* the mirrors sit at about 0.15 V of vds, below the diode's, so their
+* widths carry 17% more; the tail feed sits under a cascode so that its
+* ratio to the sinks holds, because lv nmos output resistance is low
+xbias ib ib vss vss sg13_lv_nmos w=5u l=1u ng=1
+xtail_feed tail_feed_low ib vss vss sg13_lv_nmos w=10u l=1u ng=2
+xtail_feed_cas bias_p bias_ncas tail_feed_low vss sg13_lv_nmos w=26u l=1u ng=2
 xbias_p bias_p bias_p vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1
 
 * cascode gate references, fed without cascodes so that they start
@@ -26,25 +20,36 @@ xncas_bottom ncas_mid bias_ncas vss vss sg13_lv_nmos w=3u l=1u ng=1
 xncas_top bias_ncas bias_ncas ncas_mid vss sg13_lv_nmos w=13u l=1u ng=1
 
 * input pair, 320 uA each
-* gm/id 17.6 at l 0.3u, table pmos
-xtail tail bias_p vdd vdd sg13_lv_pmos w=400u l=0.5u ng=40
+* tail gm/id 11 at l 0.5u, inputs gm/id 17.6 at l 0.3u, table pmos
+xtail tail bias_p vdd vdd sg13_lv_pmos w=380u l=0.5u ng=38
 xin_plus fold_plus vcmi tail vdd sg13_lv_pmos w=360u l=0.3u ng=36
-xin_minus fold_minus input tail vdd sg13_lv_pmos w=360u l=0.3u ng=36
+xin_minus fold_minus sum tail vdd sg13_lv_pmos w=360u l=0.3u ng=36
 
-* folding sinks, 460 uA each
-* gm/id 14.5 at l 1u, table nmos; about 0.13 V of vds
-xsink_plus fold_plus ib vss vss sg13_lv_nmos w=230u l=1u ng=46
-xsink_minus fold_minus ib vss vss sg13_lv_nmos w=230u l=1u ng=46
+* folding sinks, 470 uA each
+* gm/id 15 at l 1u, table nmos; 0.12 to 0.18 V of vds
+xsink_plus fold_plus ib vss vss sg13_lv_nmos w=270u l=1u ng=54
+xsink_minus fold_minus ib vss vss sg13_lv_nmos w=270u l=1u ng=54
 
 * cascodes, 140 uA a branch
 * gm/id 19.8 at l 1u, table nmos
 xcas_plus mirror bias_ncas fold_plus vss sg13_lv_nmos w=180u l=1u ng=18
-xcas_minus out bias_ncas fold_minus vss sg13_lv_nmos w=180u l=1u ng=18
-* low-voltage cascode mirror, gm/id 15.7 at l 0.5u, table pmos
+xcas_minus out boost_gate fold_minus vss sg13_lv_nmos w=180u l=1u ng=18
+
+* gain boost of the output cascode
+* a small amplifier holds fold_minus at fold_plus, because the plain
+* cascode reaches only about 50 dB with lv nmos at 0.15 V of vds
+xboost_tail boost_tail bias_p vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1
+xboost_minus boost_gate fold_minus boost_tail vdd sg13_lv_pmos w=4u l=0.5u ng=1
+xboost_plus boost_mirror fold_plus boost_tail vdd sg13_lv_pmos w=4u l=0.5u ng=1
+xboost_diode boost_mirror boost_mirror vss vss sg13_lv_nmos w=1u l=1u ng=1
+xboost_load boost_gate boost_mirror vss vss sg13_lv_nmos w=1u l=1u ng=1
+
+* low-voltage cascode mirror
+* loads gm/id 15.7, cascodes gm/id 20.8, both at l 0.5u, table pmos
 xload_plus load_plus mirror vdd vdd sg13_lv_pmos w=180u l=0.5u ng=18
 xload_minus load_minus mirror vdd vdd sg13_lv_pmos w=180u l=0.5u ng=18
-xpcas_plus mirror bias_pcas load_plus vdd sg13_lv_pmos w=240u l=0.5u ng=24
-xpcas_minus out bias_pcas load_minus vdd sg13_lv_pmos w=240u l=0.5u ng=24
+xpcas_plus mirror bias_pcas load_plus vdd sg13_lv_pmos w=400u l=0.5u ng=40
+xpcas_minus out bias_pcas load_minus vdd sg13_lv_pmos w=400u l=0.5u ng=40
 
 * non-overlapping phases from rst
 xrst_bar_n rst_bar rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1
@@ -85,5 +90,6 @@ cw_tail tail vss 20f
 cw_fold_plus fold_plus vss 20f
 cw_fold_minus fold_minus vss 20f
 cw_mirror mirror vss 10f
+cw_boost_gate boost_gate vss 5f
 cw_plate plate vss 10f
-.ends chargeamp_loop
+.ends chargeamp
