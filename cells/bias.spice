@@ -5,31 +5,34 @@ xenable_n enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
 xenable_p enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * reference sink, stays on so the iref pin is always defined
-xreference iref iref vss vss sg13_lv_nmos w=4u l=2u ng=4 ; gm/id 9 at l 2u, table nmos
+* the stacked diode cascodes the copy, so iref sits near 2 vgs
+xreference_top iref iref reference vss sg13_lv_nmos w=2u l=0.5u
+xreference reference reference vss vss sg13_lv_nmos w=8u l=2u ng=8 ; gm/id 13 at l 2u, table nmos
 
 * copy into the pmos mirror
-xcopy copy iref vss vss sg13_lv_nmos w=4u l=2u ng=4
-xcopy_switch pgate en copy vss sg13_lv_nmos w=1u l=0.13u
-xpmos_diode pgate pgate vdd vdd sg13_lv_pmos w=10u l=2u ng=4 ; gm/id 8 at l 2u, table pmos
+xcopy copy reference vss vss sg13_lv_nmos w=4u l=2u ng=4 ; half, 5 ua
+xcopy_cascode copy_top iref copy vss sg13_lv_nmos w=1u l=0.5u
+xcopy_switch pgate en copy_top vss sg13_lv_nmos w=1u l=0.13u
+xpmos_diode pgate pgate vdd vdd sg13_lv_pmos w=15u l=2u ng=3 ; gm/id 14 at l 2u, table pmos, low vsg for ss headroom
 xpmos_off pgate en vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * block currents
-xout_ca ib_ca pgate vdd vdd sg13_lv_pmos w=10u l=2u ng=4
-xout_comp ib_comp pgate vdd vdd sg13_lv_pmos w=10u l=2u ng=4
-xout_pwm ib_pwm pgate vdd vdd sg13_lv_pmos w=10u l=2u ng=4
+xout_ca ib_ca pgate vdd vdd sg13_lv_pmos w=30u l=2u ng=6
+xout_comp ib_comp pgate vdd vdd sg13_lv_pmos w=30u l=2u ng=6
+xout_pwm ib_pwm pgate vdd vdd sg13_lv_pmos w=30u l=2u ng=6
 
 * vcmr, 4.5k thevenin for the cf reset charge
 xvcmr_top vcmr_hi enb vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 ; about 60 ohm, 0.2% low
-xvcmr_upper vcmr_hi vcmr vss rppd w=1u l=34u
+xvcmr_upper vcmr_hi vcmr vss rppd w=1u l=33.6u ; shorter by the switch
 xvcmr_lower vcmr vss vss rppd w=1u l=34u
 
-* vcm, 15k thevenin, settles the ramp reset charge within four ticks
-xvcm_top vcm_hi enb vdd vdd sg13_lv_pmos w=4u l=0.13u
-xvcm_upper vcm_hi vcm vss rppd w=0.5u l=57u
-xvcm_lower vcm vss vss rppd w=0.5u l=57u
+* vcm, 18k thevenin, settles the ramp reset charge within four ticks
+xvcm_top vcm_hi enb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xvcm_upper vcm_hi vcm vss rppd w=0.5u l=69.6u ; shorter by the switch
+xvcm_lower vcm vss vss rppd w=0.5u l=69.9u
 
 * vcmi, a quarter of vdd from four equal units
-xvcmi_top vcmi_hi enb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xvcmi_top vcmi_hi enb vdd vdd sg13_lv_pmos w=2u l=0.13u
 xvcmi_unit1 vcmi_hi vcmi_a vss rhigh w=0.5u l=21u
 xvcmi_unit2 vcmi_a vcmi_b vss rhigh w=0.5u l=21u
 xvcmi_unit3 vcmi_b vcmi vss rhigh w=0.5u l=21u
@@ -37,6 +40,7 @@ xvcmi_unit4 vcmi vss vss rhigh w=0.5u l=21u
 
 * estimated wire load
 cw_iref iref vss 10f
+cw_reference reference vss 5f
 cw_pgate pgate vss 20f
 cw_vcmr vcmr vss 20f
 cw_vcm vcm vss 20f
