@@ -1,0 +1,81 @@
+compensator ota loop gain in reset, p and p with d
+.include ../cells/compensator.spice
+.param vdd=1.2 vact=3.3
+vdd vdd 0 {vdd}
+vss vss 0 0
+iib vdd ib 10u
+vcmsource vcmideal 0 {vdd/2}
+rvcm vcmideal vcm 1k
+* charge-amplifier output impedance
+vinsource inideal 0 {vdd/2}
+rin inideal in 10k
+* phases from the supply, so the deck can switch states
+erst rst 0 vdd 0 1
+edj dj 0 vdd 0 0
+vpar par 0 0
+xc vdd vss ib vcm in out rst dj par sum select gate compensator_core
+xload out vss cap_cmim w=18.2u l=18.2u
+* middlebrook double injection between the input switch and the ota's inverting input
+vinject gate select dc 0 ac 1
+iinject 0 gate dc 0 ac 0
+* dc paths for the floating nodes while sensing, open at all loop frequencies;
+* rshunt (15 ms on the smallest held plate) lets the operating point converge
+lselect select out 1e6
+lsum sum vcm 1e6
+.nodeset v(xc.join_raw)=0 v(out)={vdd/2} v(gate)={vdd/2} v(select)={vdd/2} v(sum)={vdd/2} v(xc.feedback)={vdd/2}
+.options method=gear reltol=1e-4 rshunt=1e10
+.control
+save v(gate) v(select) i(vinject)
+foreach state 0 1 2
+  if $state = 0
+    alter @erst[gain] = 1
+    alter @edj[gain] = 0
+  end
+  if $state = 1
+    alter @erst[gain] = 0
+    alter @edj[gain] = 0
+  end
+  if $state = 2
+    alter @erst[gain] = 0
+    alter @edj[gain] = 1
+  end
+  set pm_$state = 0
+  set ugf_$state = 0
+  alter @vinject[acmag] = 1
+  alter @iinject[acmag] = 0
+  ac dec 40 1k 3g
+  let voltage = -v(select)/v(gate)
+  set voltageplot = $curplot
+  alter @vinject[acmag] = 0
+  alter @iinject[acmag] = 1
+  ac dec 40 1k 3g
+  let current = i(vinject)/(1-i(vinject))
+  let voltage = {$voltageplot}.voltage
+  let loop = (voltage*current-1)/(voltage+current+2)
+  let magnitude = mag(loop)
+  let phase = 180/pi*cph(loop)
+  let phase = phase-360*floor((phase[0]+180)/360)
+  meas ac ugf when magnitude=1 fall=1
+  meas ac phaseugf find phase at=ugf
+  let margin = 180+phaseugf
+  set pm_$state = $&margin
+  set ugf_$state = $&ugf
+end
+let pm_reset_deg = $pm_0
+let pm_p_deg = $pm_1
+let pm_pd_deg = $pm_2
+let ugf_reset_hz = $ugf_0
+let ugf_p_hz = $ugf_1
+let ugf_pd_hz = $ugf_2
+let pm_deg = vecmin(vector(3)*0+pm_reset_deg)
+if pm_p_deg < pm_deg
+  let pm_deg = pm_p_deg
+end
+if pm_pd_deg < pm_deg
+  let pm_deg = pm_pd_deg
+end
+print pm_reset_deg pm_p_deg pm_pd_deg
+print ugf_reset_hz ugf_p_hz ugf_pd_hz
+print pm_deg
+.endc
+.end
