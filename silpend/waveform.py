@@ -8,15 +8,15 @@ class MeasurementError(RuntimeError):
     """A waveform that cannot give the figure asked of it."""
 
 
-def load(path, columns):
+def load(path, columns, scale="time"):
     """The columns of a wrdata table written with wr_singlescale and wr_vecnames, by vector name."""
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: no such waveform file")
     with path.open() as handle:
         names = handle.readline().split()
-    if not names or names[0].lower() != "time":
-        raise MeasurementError(f"{path}: the first line must name the columns, starting with time")
+    if not names or names[0].lower() != scale:
+        raise MeasurementError(f"{path}: the first line must name the columns, starting with {scale}")
     missing = [name for name in columns if name not in names]
     if missing:
         raise MeasurementError(f"{path}: no column {', '.join(missing)} (has {', '.join(names)})")
@@ -28,7 +28,7 @@ def load(path, columns):
         raise MeasurementError(f"{path}: expected {len(names)} columns in at least two rows")
     time = table[:, 0]
     if np.any(np.diff(time) < 0):
-        raise MeasurementError(f"{path}: time does not rise monotonically")
+        raise MeasurementError(f"{path}: {scale} does not rise monotonically")
     return time, {name: table[:, names.index(name)] for name in columns}
 
 
