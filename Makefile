@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all build typical test pytest signoff pending corners core sweep clean
+.PHONY: all build typical test pytest signoff pending corners core sweep clean timed polarity capture
 
 all: build
 
@@ -42,6 +42,26 @@ pending:
 
 test: build pytest
 	@$(MAKE) --no-print-directory signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+
+# recorded whole-circuit runs at tt that hold no row; each prints its figures
+RUNS := build/runs
+FRAME_US := 3.90625
+
+timed: build
+	mkdir -p $(RUNS)/timed
+	@start=$$(date +%s); python3 scripts/devsim.py benches/closedloop.sp $(RUNS)/timed tt \
+	  t_stop=$$(python3 -c "print(f'{1 + 10 * $(FRAME_US):.4f}u')") > $(RUNS)/timed.log 2>&1; \
+	  echo "timed: $$(( $$(date +%s) - start )) s for 10 frames after enable, one core"
+
+polarity: build
+	python3 scripts/devsim.py benches/closedloop.sp $(RUNS)/polarity tt input_g=0 xset_um=0.02 \
+	  t_stop=$$(python3 -c "print(f'{1 + 49 * $(FRAME_US):.4f}u')") > $(RUNS)/polarity.log 2>&1
+	python3 -m silpend.runs polarity $(RUNS)/polarity
+
+capture: build
+	python3 scripts/devsim.py benches/closedloop.sp $(RUNS)/capture tt input_g=1 xset_um=-0.2245 \
+	  t_stop=$$(python3 -c "print(f'{1 + 169 * $(FRAME_US):.4f}u')") > $(RUNS)/capture.log 2>&1
+	python3 -m silpend.runs capture $(RUNS)/capture
 
 corners core sweep:
 	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1

@@ -5,11 +5,12 @@ silpend closed loop from balance at half full scale
 .param tick=244.140625n vcmi=0.3
 .param afs_g={0.5*140e-12*vact*(vact-2*vcmi)/(2*10e-6*0.64e-6)/9.80665}
 .param input_fs=0.5
+.param input_g={input_fs*afs_g}
 .param xset_um=-0.016
 .param t_en=1u
 .param run_frames=100
 .param t_stop={t_en + (run_frames + 19)*16*tick}
-.options method=gear reltol=1e-4
+.options klu method=gear reltol=2e-3 vntol=1e-5 abstol=1e-10
 
 * supplies, reference current and controls through real source impedances
 vsupply vdd_src 0 {vdd}
@@ -18,7 +19,8 @@ vactsupply vact_src 0 {vact}
 ractsupply vact_src vact 0.2
 vrefsupply vref_src 0 {vdd}
 iref vref_src iref 10u
-vclk clk_src 0 pulse(0 {vdd} 0 1n 1n {tick/2-1n} {tick})
+* a sine clock sets no breakpoints, so the frame costs fewer time steps; the logic sees its crossings
+vclk clk_src 0 sin({vdd/2} {vdd/2} 4.096meg 0 0 -90)
 rclk clk_src clk 50
 ven en_src 0 pwl(0 0 {t_en} 0 {t_en+5n} {vdd})
 ren en_src en 1k
@@ -26,7 +28,7 @@ vbypass bypass_src 0 {vdd}
 rbypass bypass_src bypass 1k
 
 * sensor at half full scale, clamped at balance until cal_done
-vacc acc 0 {input_fs*afs_g}
+vacc acc 0 {input_g}
 bclamp clamp 0 v=0.5*(1-tanh(40*(v(cal_done)/{vdd}-0.5)))
 vxset xset 0 {xset_um}
 
@@ -38,7 +40,7 @@ xload_pwm pwm_load pwm vdd 0 sg13g2_buf_1
 xload_done done_load cal_done vdd 0 sg13g2_buf_1
 xload_valid valid_load valid vdd 0 sg13g2_buf_1
 
-.tran 1n {t_stop}
+.tran 10n {t_stop}
 .control
 save v(pwm) v(cal_done) v(valid) v(xo) v(vdd) v(vact) i(vsupply) i(vactsupply)
 run

@@ -18,8 +18,8 @@ adrive [d_bias_en d_ca_rst d_trim_sense d_smp d_force d_comp_rst d_comp_dj d_com
 + l_trim5 l_trim4 l_trim3 l_trim2 l_trim1 l_trim0 l_sel l_en_sensor l_en_ref l_cal_done l_valid] silpend_logic_out
 .model silpend_logic d_cosim simulation="$ROOT/build/cosim/silpend_ctrl_cosim.so"
 * bridge edges: the standard-cell buffers below make the real ones
-.model silpend_logic_in adc_bridge(in_low=0.45 in_high=0.65 rise_delay=1p fall_delay=1p)
-.model silpend_logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
+.model silpend_logic_in adc_bridge(in_low={vdd/2-0.04} in_high={vdd/2+0.04} rise_delay=1p fall_delay=1p)
+.model silpend_logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=200p t_fall=200p)
 
 * phase and control buffers
 xbuf_bias_en bias_en l_bias_en vdd vss sg13g2_buf_1

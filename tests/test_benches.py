@@ -63,3 +63,27 @@ def test_calib_figures(tmp_path):
     assert values["offset_untrimmed_pct"] == pytest.approx(1.2, abs=0.01)
     assert values["code"] == 41
     assert values["vcmi_frame16_error_mv"] == pytest.approx(0.0, abs=1e-2)
+
+
+def test_polarity_decay_and_growth(tmp_path):
+    from silpend import runs
+    time = np.linspace(0, 200e-6, 20001)
+    done = 50e-6
+    step = 1.2 * (time >= done)
+    decaying = 0.02 * np.exp(-(time - done).clip(0) / 10e-6)
+    wave = {"v(cal_done)": step, "v(xo)": decaying}
+    figures = runs.polarity(time, wave, 1.2)
+    assert figures["released_nm"] == pytest.approx(20, abs=0.01)
+    assert figures["decays"] == 1.0
+    wave["v(xo)"] = 0.02 * np.exp((time - done).clip(0) / 40e-6)
+    assert runs.polarity(time, wave, 1.2)["decays"] == 0.0
+
+
+def test_capture_time(tmp_path):
+    from silpend import runs
+    time = np.linspace(0, 1e-3, 100001)
+    wave = {"v(cal_done)": 1.2 * (time >= 100e-6), "v(valid)": 1.2 * (time >= 600e-6), "v(xo)": np.zeros_like(time)}
+    assert runs.capture(time, wave, 1.2)["capture_us"] == pytest.approx(500, abs=0.1)
+    wave["v(cal_done)"] = np.zeros_like(time)
+    with pytest.raises(MeasurementError):
+        runs.capture(time, wave, 1.2)
