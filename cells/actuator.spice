@@ -3,8 +3,6 @@
 * core inverters
 xreqb_n reqb req vss vss sg13_lv_nmos w=0.5u l=0.13u
 xreqb_p reqb req vdd vdd sg13_lv_pmos w=1u l=0.13u
-xenb_n enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
-xenb_p enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * sense edge pulse
 xlate1_n late1 req vss vss sg13_lv_nmos w=0.3u l=2u
@@ -40,23 +38,13 @@ xexpired_p expired timer vdd vdd sg13_lv_pmos w=0.6u l=4u
 xalive_n alive expired vss vss sg13_lv_nmos w=0.5u l=0.13u
 xalive_p alive expired vdd vdd sg13_lv_pmos w=1u l=0.13u
 
-* drive requests, e1 from req and e2 from its complement, both gated by en and the watchdog
-xa_n1 a_n req a_mid1 vss sg13_lv_nmos w=1.5u l=0.13u
-xa_n2 a_mid1 en a_mid2 vss sg13_lv_nmos w=1.5u l=0.13u
-xa_n3 a_mid2 alive vss vss sg13_lv_nmos w=1.5u l=0.13u
-xa_p1 a_n req vdd vdd sg13_lv_pmos w=1u l=0.13u
-xa_p2 a_n en vdd vdd sg13_lv_pmos w=1u l=0.13u
-xa_p3 a_n alive vdd vdd sg13_lv_pmos w=1u l=0.13u
-xa_inv_n a a_n vss vss sg13_lv_nmos w=1u l=0.13u
-xa_inv_p a a_n vdd vdd sg13_lv_pmos w=2u l=0.13u
-xb_n1 b_n reqb b_mid1 vss sg13_lv_nmos w=1.5u l=0.13u
-xb_n2 b_mid1 en b_mid2 vss sg13_lv_nmos w=1.5u l=0.13u
-xb_n3 b_mid2 alive vss vss sg13_lv_nmos w=1.5u l=0.13u
-xb_p1 b_n reqb vdd vdd sg13_lv_pmos w=1u l=0.13u
-xb_p2 b_n en vdd vdd sg13_lv_pmos w=1u l=0.13u
-xb_p3 b_n alive vdd vdd sg13_lv_pmos w=1u l=0.13u
-xb_inv_n b b_n vss vss sg13_lv_nmos w=1u l=0.13u
-xb_inv_p b b_n vdd vdd sg13_lv_pmos w=2u l=0.13u
+* drive enable, en and the watchdog
+xon_n1 on_vb en on_mid vss sg13_lv_nmos w=1u l=0.13u
+xon_n2 on_mid alive vss vss sg13_lv_nmos w=1u l=0.13u
+xon_p1 on_vb en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xon_p2 on_vb alive vdd vdd sg13_lv_pmos w=1u l=0.13u
+xon_inv_n on_v on_vb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xon_inv_p on_v on_vb vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * vdd missing flag in the vact domain, set by the mim as vact rises and cleared once vdd is up
 xmissing_cap vact missing cap_cmim w=7u l=7u ; 74 ff against about 10 ff to vss
@@ -65,46 +53,68 @@ xmissing_keep missing present vact vact sg13_hv_pmos w=0.3u l=4u ; weak, vdd at 
 xpresent_n present missing vss vss sg13_hv_nmos w=0.5u l=0.45u
 xpresent_p present missing vact vact sg13_hv_pmos w=1u l=0.4u
 
-* level shifter e1, held low while vdd is missing
-xshift1_p1 shift1 shift1b vact vact sg13_hv_pmos w=0.5u l=1u
-xshift1_p2 shift1b shift1 vact vact sg13_hv_pmos w=0.5u l=1u
-xshift1_n1 shift1 a_n vss vss sg13_hv_nmos w=4u l=0.45u ; overpowers the pmos at 1.08 v gate drive
-xshift1_n2 shift1b a vss vss sg13_hv_nmos w=4u l=0.45u
-xshift1_hold shift1 missing vss vss sg13_hv_nmos w=1u l=0.45u
+* level shifter for the enable, held low while vdd is missing
+xenshift_p1 on onb vact vact sg13_hv_pmos w=0.5u l=1u
+xenshift_p2 onb on vact vact sg13_hv_pmos w=0.5u l=1u
+xenshift_n1 on on_vb vss vss sg13_hv_nmos w=4u l=0.45u ; overpowers the pmos at 1.08 v gate drive
+xenshift_n2 onb on_v vss vss sg13_hv_nmos w=4u l=0.45u
+xenshift_hold on missing vss vss sg13_hv_nmos w=1u l=0.45u
 
-* level shifter e2
-xshift2_p1 shift2 shift2b vact vact sg13_hv_pmos w=0.5u l=1u
-xshift2_p2 shift2b shift2 vact vact sg13_hv_pmos w=0.5u l=1u
-xshift2_n1 shift2 b_n vss vss sg13_hv_nmos w=4u l=0.45u
-xshift2_n2 shift2b b vss vss sg13_hv_nmos w=4u l=0.45u
-xshift2_hold shift2 missing vss vss sg13_hv_nmos w=1u l=0.45u
+* one level shifter for both electrodes, so both paths start from one edge
+xshift_p1 shift shiftb vact vact sg13_hv_pmos w=0.6u l=0.5u
+xshift_p2 shiftb shift vact vact sg13_hv_pmos w=0.6u l=0.5u
+xshift_n1 shift reqb vss vss sg13_hv_nmos w=6u l=0.45u
+xshift_n2 shiftb req vss vss sg13_hv_nmos w=6u l=0.45u
+xshift_hold shift missing vss vss sg13_hv_nmos w=1u l=0.45u ; no inputs without vdd, so shift would float to mid-rail
+xshift_dummy shiftb vss vss vss sg13_hv_nmos w=1u l=0.45u ; matches the hold's load
 
-* driver e1, taper of five into 155 pf
-xd1a_n d1a shift1 vss vss sg13_hv_nmos w=0.6u l=0.45u
-xd1a_p d1a shift1 vact vact sg13_hv_pmos w=1.5u l=0.4u
-xd1b_n d1b d1a vss vss sg13_hv_nmos w=3.2u l=0.45u
-xd1b_p d1b d1a vact vact sg13_hv_pmos w=8u l=0.4u
-xd1c_n d1c d1b vss vss sg13_hv_nmos w=16u l=0.45u ng=2
-xd1c_p d1c d1b vact vact sg13_hv_pmos w=40u l=0.4u ng=4
-xd1d_n e1 d1c vss vss sg13_hv_nmos w=80u l=0.45u ng=8 ; 44 ma at 3.3 v
-xd1d_p e1 d1c vact vact sg13_hv_pmos w=200u l=0.4u ng=20 ; 47 ma at 3.3 v
+* complementary pre-drivers, cross-coupled at each stage so that
+* the rising and the falling path cross together
+xa1_n a1 shift vss vss sg13_hv_nmos w=1u l=0.45u
+xa1_p a1 shift vact vact sg13_hv_pmos w=2.5u l=0.4u
+xa2_n a2 shiftb vss vss sg13_hv_nmos w=1u l=0.45u
+xa2_p a2 shiftb vact vact sg13_hv_pmos w=2.5u l=0.4u
+xa1_keep_n a1 a2 vss vss sg13_hv_nmos w=0.4u l=0.45u
+xa1_keep_p a1 a2 vact vact sg13_hv_pmos w=1u l=0.4u
+xa2_keep_n a2 a1 vss vss sg13_hv_nmos w=0.4u l=0.45u
+xa2_keep_p a2 a1 vact vact sg13_hv_pmos w=1u l=0.4u
+xb1_n b1 a1 vss vss sg13_hv_nmos w=5u l=0.45u
+xb1_p b1 a1 vact vact sg13_hv_pmos w=12.5u l=0.4u
+xb2_n b2 a2 vss vss sg13_hv_nmos w=5u l=0.45u
+xb2_p b2 a2 vact vact sg13_hv_pmos w=12.5u l=0.4u
+xb1_keep_n b1 b2 vss vss sg13_hv_nmos w=2u l=0.45u
+xb1_keep_p b1 b2 vact vact sg13_hv_pmos w=5u l=0.4u
+xb2_keep_n b2 b1 vss vss sg13_hv_nmos w=2u l=0.45u
+xb2_keep_p b2 b1 vact vact sg13_hv_pmos w=5u l=0.4u
 
-* driver e2
-xd2a_n d2a shift2 vss vss sg13_hv_nmos w=0.6u l=0.45u
-xd2a_p d2a shift2 vact vact sg13_hv_pmos w=1.5u l=0.4u
-xd2b_n d2b d2a vss vss sg13_hv_nmos w=3.2u l=0.45u
-xd2b_p d2b d2a vact vact sg13_hv_pmos w=8u l=0.4u
-xd2c_n d2c d2b vss vss sg13_hv_nmos w=16u l=0.45u ng=2
-xd2c_p d2c d2b vact vact sg13_hv_pmos w=40u l=0.4u ng=4
-xd2d_n e2 d2c vss vss sg13_hv_nmos w=80u l=0.45u ng=8
-xd2d_p e2 d2c vact vact sg13_hv_pmos w=200u l=0.4u ng=20
+* gate drivers, forced high by on low so that both electrodes sit at 0 v
+xg1_n g1 b1 g1_mid vss sg13_hv_nmos w=40u l=0.45u ng=4 ; twice, in series with the enable
+xg1_on g1_mid on vss vss sg13_hv_nmos w=40u l=0.45u ng=4
+xg1_p g1 b1 vact vact sg13_hv_pmos w=50u l=0.4u ng=5
+xg1_off g1 on vact vact sg13_hv_pmos w=2u l=0.4u
+xg2_n g2 b2 g2_mid vss sg13_hv_nmos w=40u l=0.45u ng=4
+xg2_on g2_mid on vss vss sg13_hv_nmos w=40u l=0.45u ng=4
+xg2_p g2 b2 vact vact sg13_hv_pmos w=50u l=0.4u ng=5
+xg2_off g2 on vact vact sg13_hv_pmos w=2u l=0.4u
+
+* output switches with series rppd, so both edges are nearly the same rc
+* of about 62 ohm and 155 pf, tau 10 ns; the rppd tracks in both branches and
+* swamps the pmos, whose resistance moves 30% more than the nmos over corners
+xe1_up e1_up g1 vact vact sg13_hv_pmos w=560u l=0.4u ng=56 ; 9 ohm, 2.3 times the nmos width for equal saturation current
+xe1_down e1_down g1 vss vss sg13_hv_nmos w=240u l=0.45u ng=24 ; 6 ohm, nearly flat over corners
+xe1_r_up e1_up e1 vss rppd w=50u l=10u ; 53 ohm
+xe1_r_down e1 e1_down vss rppd w=50u l=10.65u ; 57 ohm, longer by the pmos excess
+xe2_up e2_up g2 vact vact sg13_hv_pmos w=560u l=0.4u ng=56
+xe2_down e2_down g2 vss vss sg13_hv_nmos w=240u l=0.45u ng=24
+xe2_r_up e2_up e2 vss rppd w=50u l=10u
+xe2_r_down e2 e2_down vss rppd w=50u l=10.65u
 
 * estimated wire load
 cw_timer timer vss 10f
-cw_shift1 shift1 vss 3f
-cw_shift2 shift2 vss 3f
-cw_d1c d1c vss 20f
-cw_d2c d2c vss 20f
+cw_shift shift vss 3f
+cw_shiftb shiftb vss 3f
+cw_g1 g1 vss 30f
+cw_g2 g2 vss 30f
 cw_e1 e1 vss 30f
 cw_e2 e2 vss 30f
 

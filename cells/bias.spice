@@ -26,17 +26,24 @@ xvcmr_top vcmr_hi enb vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 ; about 60 ohm, 0.
 xvcmr_upper vcmr_hi vcmr vss rppd w=1u l=33.6u ; shorter by the switch
 xvcmr_lower vcmr vss vss rppd w=1u l=34u
 
-* vcm, 18k thevenin, settles the ramp reset charge within four ticks
+* vcm, 25k thevenin, settles the ramp reset charge within six of the eight reset ticks
 xvcm_top vcm_hi enb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xvcm_upper vcm_hi vcm vss rppd w=0.5u l=69.6u ; shorter by the switch
-xvcm_lower vcm vss vss rppd w=0.5u l=69.9u
+xvcm_upper vcm_hi vcm vss rppd w=0.5u l=94u ; shorter by the switch
+xvcm_lower vcm vss vss rppd w=0.5u l=94.3u
 
-* vcmi, a quarter of vdd from four equal units
-xvcmi_top vcmi_hi enb vdd vdd sg13_lv_pmos w=2u l=0.13u
-xvcmi_unit1 vcmi_hi vcmi_a vss rhigh w=0.5u l=21u
-xvcmi_unit2 vcmi_a vcmi_b vss rhigh w=0.5u l=21u
-xvcmi_unit3 vcmi_b vcmi vss rhigh w=0.5u l=21u
-xvcmi_unit4 vcmi vss vss rhigh w=0.5u l=21u
+* vcmi, a quarter of vdd from four equal units, 20k thevenin
+* with the idle plate (up to 310 pf) and the decoupling, tau is about 7 us
+xvcmi_top vcmi_hi enb vdd vdd sg13_lv_pmos w=4u l=0.13u
+xvcmi_unit1 vcmi_hi vcmi_a vss rppd w=0.5u l=49.3u ; shorter by the switch
+xvcmi_unit2 vcmi_a vcmi_b vss rppd w=0.5u l=50.4u
+xvcmi_unit3 vcmi_b vcmi vss rppd w=0.5u l=50.4u
+xvcmi_unit4 vcmi vss vss rppd w=0.5u l=50.4u
+* decoupling, 40 pf, holds vcmi while the select switches have no plate on it
+xvcmi_cap1 vcmi vss cap_cmim w=73u l=73u
+xvcmi_cap2 vcmi vss cap_cmim w=73u l=73u
+xvcmi_cap3 vcmi vss cap_cmim w=73u l=73u
+xvcmi_cap4 vcmi vss cap_cmim w=73u l=73u
+xvcmi_cap5 vcmi vss cap_cmim w=73u l=73u
 
 * estimated wire load
 cw_iref iref vss 10f
