@@ -5,11 +5,12 @@ silpend calibration at zero input, trimmed and untrimmed readout
 .param tick=244.140625n
 .param t_en=1u
 .param cal_frames=29
-.param trimmed_frames=24
-.param untrimmed_frames=24
+.param trimmed_frames=16
+.param untrimmed_frames=12
 .param t_bypass={t_en + (cal_frames + trimmed_frames + 0.2)*16*tick}
 .param t_stop={t_en + (cal_frames + trimmed_frames + untrimmed_frames + 1.5)*16*tick}
-.options klu method=gear reltol=2e-3 vntol=1e-5 abstol=1e-10
+* rshunt gives the held plates of the compensator a dc path for the operating point
+.options klu method=gear reltol=2e-3 vntol=1e-5 abstol=1e-10 rshunt=1e10
 
 * supplies, reference current and controls through real source impedances
 vsupply vdd_src 0 {vdd}
