@@ -49,18 +49,18 @@ FRAME_US := 3.90625
 
 timed: build
 	mkdir -p $(RUNS)/timed
-	@start=$$(date +%s); python3 scripts/devsim.py benches/closedloop.sp $(RUNS)/timed tt \
-	  t_stop=$$(python3 -c "print(f'{1 + 10 * $(FRAME_US):.4f}u')") > $(RUNS)/timed.log 2>&1; \
+	@start=$$(date +%s) && python3 scripts/devsim.py benches/closedloop.sp $(RUNS)/timed tt \
+	  t_stop=$$(python3 -c "print(f'{1 + 10 * $(FRAME_US):.4f}u')") && \
 	  echo "timed: $$(( $$(date +%s) - start )) s for 10 frames after enable, one core"
 
 polarity: build
 	python3 scripts/devsim.py benches/closedloop.sp $(RUNS)/polarity tt input_g=0 xset_um=0.02 \
-	  t_stop=$$(python3 -c "print(f'{1 + 49 * $(FRAME_US):.4f}u')") > $(RUNS)/polarity.log 2>&1
+	  t_stop=$$(python3 -c "print(f'{1 + 49 * $(FRAME_US):.4f}u')")
 	python3 -m silpend.runs polarity $(RUNS)/polarity
 
 capture: build
 	python3 scripts/devsim.py benches/closedloop.sp $(RUNS)/capture tt input_g=1 xset_um=-0.2245 \
-	  t_stop=$$(python3 -c "print(f'{1 + 169 * $(FRAME_US):.4f}u')") > $(RUNS)/capture.log 2>&1
+	  t_stop=$$(python3 -c "print(f'{1 + 169 * $(FRAME_US):.4f}u')")
 	python3 -m silpend.runs capture $(RUNS)/capture
 
 corners core sweep:

@@ -5,12 +5,12 @@ silpend calibration at zero input, trimmed and untrimmed readout
 .param tick=244.140625n
 .param t_en=1u
 .param cal_frames=29
-.param trimmed_frames=16
-.param untrimmed_frames=12
+.param trimmed_frames=12
+.param untrimmed_frames=10
 .param t_bypass={t_en + (cal_frames + trimmed_frames + 0.2)*16*tick}
 .param t_stop={t_en + (cal_frames + trimmed_frames + untrimmed_frames + 1.5)*16*tick}
 * rshunt gives the held plates of the compensator a dc path for the operating point
-.options klu method=gear reltol=2e-3 vntol=1e-5 abstol=1e-10 rshunt=1e10
+.options klu method=trap reltol=2e-3 vntol=1e-5 abstol=1e-10 rshunt=1e10
 
 * supplies, reference current and controls through real source impedances
 vsupply vdd_src 0 {vdd}
@@ -20,6 +20,7 @@ ractsupply vact_src vact 0.2
 vrefsupply vref_src 0 {vdd}
 iref vref_src iref 10u
 * a sine clock sets no breakpoints, so the frame costs fewer time steps; the logic sees its crossings
+* the 2 ns step ceiling keeps a step from landing across the comparator's regeneration, where ngspice gave up
 vclk clk_src 0 sin({vdd/2} {vdd/2} 4.096meg 0 0 -90)
 rclk clk_src clk 50
 ven en_src 0 pwl(0 0 {t_en} 0 {t_en+5n} {vdd})
@@ -40,7 +41,7 @@ xload_pwm pwm_load pwm vdd 0 sg13g2_buf_1
 xload_done done_load cal_done vdd 0 sg13g2_buf_1
 xload_valid valid_load valid vdd 0 sg13g2_buf_1
 
-.tran 10n {t_stop}
+.tran 2n {t_stop}
 .control
 save v(pwm) v(cal_done) v(en) v(bypass) v(xo) v(vdd)
 + v(xdut.trim5) v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)

@@ -10,7 +10,8 @@ silpend closed loop from balance at half full scale
 .param t_en=1u
 .param run_frames=100
 .param t_stop={t_en + (run_frames + 19)*16*tick}
-.options klu method=gear reltol=2e-3 vntol=1e-5 abstol=1e-10
+* rshunt gives the held plates of the compensator a dc path for the operating point
+.options klu method=trap reltol=2e-3 vntol=1e-5 abstol=1e-10 rshunt=1e10
 
 * supplies, reference current and controls through real source impedances
 vsupply vdd_src 0 {vdd}
@@ -20,6 +21,7 @@ ractsupply vact_src vact 0.2
 vrefsupply vref_src 0 {vdd}
 iref vref_src iref 10u
 * a sine clock sets no breakpoints, so the frame costs fewer time steps; the logic sees its crossings
+* the 2 ns step ceiling keeps a step from landing across the comparator's regeneration, where ngspice gave up
 vclk clk_src 0 sin({vdd/2} {vdd/2} 4.096meg 0 0 -90)
 rclk clk_src clk 50
 ven en_src 0 pwl(0 0 {t_en} 0 {t_en+5n} {vdd})
@@ -40,7 +42,7 @@ xload_pwm pwm_load pwm vdd 0 sg13g2_buf_1
 xload_done done_load cal_done vdd 0 sg13g2_buf_1
 xload_valid valid_load valid vdd 0 sg13g2_buf_1
 
-.tran 10n {t_stop}
+.tran 2n {t_stop}
 .control
 save v(pwm) v(cal_done) v(valid) v(xo) v(vdd) v(vact) i(vsupply) i(vactsupply)
 run

@@ -18,7 +18,7 @@ adrive [d_bias_en d_ca_rst d_trim_sense d_smp d_force d_comp_rst d_comp_dj d_com
 + l_trim5 l_trim4 l_trim3 l_trim2 l_trim1 l_trim0 l_sel l_en_sensor l_en_ref l_cal_done l_valid] silpend_logic_out
 .model silpend_logic d_cosim simulation="$ROOT/build/cosim/silpend_ctrl_cosim.so"
 * bridge edges: the standard-cell buffers below make the real ones
-.model silpend_logic_in adc_bridge(in_low={vdd/2-0.04} in_high={vdd/2+0.04} rise_delay=1p fall_delay=1p)
+.model silpend_logic_in adc_bridge(in_low={vdd/2-0.04} in_high={vdd/2+0.04} rise_delay=100p fall_delay=100p)
 .model silpend_logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=200p t_fall=200p)
 
 * phase and control buffers

@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+FATAL = re.compile(r"Timestep too small|simulation\(s\) aborted|^Error|^\s*Error:|Fatal")
 CORNERS = {
     "tt": dict(process="tt", passive="typ", vdd=1.2, vact=3.3, temp=27),
     "ss": dict(process="ss", passive="wcs", vdd=1.08, vact=3.0, temp=-20),
@@ -55,7 +56,13 @@ def main():
             *[f".param {name}={value}" for name, value in extra.items()],
             ".end"]
     (run / "deck.sp").write_text("\n".join(text) + "\n")
-    sys.exit(subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run).returncode)
+    with open(run / "ngspice.log", "w") as log:
+        code = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT).returncode
+    fatal = [line for line in (run / "ngspice.log").read_text(errors="replace").splitlines()
+             if FATAL.search(line)]
+    for line in fatal[:5]:
+        print(f"devsim: {line.strip()[:200]}", file=sys.stderr)
+    sys.exit(code or bool(fatal))
 
 
 if __name__ == "__main__":

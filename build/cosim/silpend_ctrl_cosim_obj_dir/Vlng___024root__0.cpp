@@ -158,8 +158,7 @@ void Vlng___024root___nba_sequent__TOP__0(Vlng___024root* vlSelf) {
                     = ((1U == (IData)(vlSelfRef.silpend_ctrl_cosim__DOT__ctrl__DOT__next_state)) 
                        | (2U == (IData)(vlSelfRef.silpend_ctrl_cosim__DOT__ctrl__DOT__next_state)));
                 vlSelfRef.silpend_ctrl_cosim__DOT____Vcellout__ctrl__cal_done 
-                    = (((3U == (IData)(vlSelfRef.silpend_ctrl_cosim__DOT__ctrl__DOT__next_state)) 
-                        | (4U == (IData)(vlSelfRef.silpend_ctrl_cosim__DOT__ctrl__DOT__next_state))) 
+                    = ((4U == (IData)(vlSelfRef.silpend_ctrl_cosim__DOT__ctrl__DOT__next_state)) 
                        | (5U == (IData)(vlSelfRef.silpend_ctrl_cosim__DOT__ctrl__DOT__next_state)));
             }
             vlSelfRef.silpend_ctrl_cosim__DOT____Vcellout__ctrl__bias_en = 1U;

@@ -1,0 +1,125 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had no part in it. Their findings, and the
+cases of a second reading of the plan, are kept here with the state of the design that answers each
+one. A case marked "later" is listed in signoff/pending until the part that covers it is built.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 1
+     - Mass toward e1 gave a longer e1 pull, so the loop was positive feedback and a 10 nm start
+       reached a third of the gap in 0.3 ms.
+     - serious
+     - Sign table of the architecture, kept in every cell: inverting charge amplifier,
+       non-inverting compensator (summing node on the amplifier's + input), rising ramp, and the
+       search keeps a trial bit when req is high at tick 12.
+     - POLARITY_RUN
+   * - 2
+     - A first-difference PD gave 14, 17 and 22% overshoot at ss, tt and ff.
+     - serious
+     - Second-order backward difference in the compensator's D branch (Kd 16.0 and Kp 0.80
+       measured on the cell at tt).
+     - Later: model steps at every corner and one transistor step at ff.
+   * - 3
+     - Overload pulled the mass in with a 6 um gap.
+     - serious
+     - Sensor with a 10 um gap, 0.64 mg and stops at 0.8 d0; release state after three
+       full-width frames.
+     - Later: model overload of 2 FS for 2 ms at every corner and one transistor run at ff.
+   * - 4
+     - cal_done rose while the loop was still capturing a 1 g sag.
+     - serious
+     - cal_done means the trim is held and the sensor connected; valid marks lock.
+     - CAPTURE_RUN
+   * - 5
+     - The D kick of a 16-LSB trial step was still present at the decision.
+     - moderate
+     - The logic holds comp_dj low during the search, two frames a bit.
+     - The calib bench prints the final code. Later: logic bench over the whole trim span.
+   * - 6
+     - A static electrode pulls the mass in (pull-in at 2.4 V).
+     - moderate
+     - The actuator holds both outputs at 0 V while en is low, while vdd is absent at power-up,
+       and 10 us after the last sense edge.
+     - Block runs of the actuator (req stopped for 20 us, vact 40 us before vdd) were made while
+       the cell was designed; the committed benches for both cases are later.
+   * - 7
+     - Benches were longer than budgeted and did not start from balance.
+     - serious
+     - The closed-loop bench clamps the sensor at balance until cal_done; the calibration bench
+       uses one enable.
+     - TIMED_RUN
+   * - 8
+     - The Cf reset charge moved the shared references and the mass potential.
+     - moderate
+     - Unity-gain reset, separate vcmr (4.4 kohm at tt), vcm and vcmi.
+     - Later: closed-loop runs at -0.8 and +0.8 FS at ss and ff printing the references.
+   * - 9
+     - The ramp span followed iref and the MIM corner.
+     - moderate
+     - The ramp is a cap_cmim charged by a current from iref, so its span tracks the MIM corner
+       only (0.362 V at ss and 0.451 V at ff against 0.364 and 0.444 V expected).
+     - Block runs of pwmgen at ss and ff made while the cell was designed; a committed bench is
+       later.
+   * - 10
+     - Headroom at 1.08 V and -20 C.
+     - serious
+     - vcm at vdd/2; the charge amplifier keeps 61 dB of gain at its full-scale swing at ss.
+     - Block runs of the charge amplifier at ss; the committed operating-point bench is later.
+   * - 11
+     - The D branch railed the compensator at the start of sense.
+     - moderate
+     - The D branch joins at tick 6, after vx has settled.
+     - Later: transient of charge amplifier and compensator at +/-FS at ss.
+   * - 12
+     - The nonlinearity case was narrower than the row's words.
+     - moderate
+     - The row applies the 20% mismatch to the force; the model prints the other case.
+     - Later: model nonlinearity in both cases at ss and ff.
+
+Cases of the second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 26 26
+
+   * - #
+     - Case
+     - State
+     - Answer
+     - Test or run
+   * - 1
+     - At 3.0 V with 1 g the overload release fought the sag forever and valid never rose.
+     - fixed in the logic
+     - After each entry to run, release is armed only once valid has risen, or after 256 frames
+       (1 ms) without it.
+     - CAPTURE_RUN at tt. Later: capture from +/-1 g with the real logic at 3.0 and 3.6 V.
+   * - 2
+     - Rows that must hold on the extracted layout were gated only on the schematic.
+     - not built yet
+     - The drawn charge amplifier and trim DAC get a configuration of kind analog with DRC, LVS
+       and the extracted rows ota_phase_margin and dynamic_range.
+     - Listed in signoff/pending (drawn_core).
+   * - 3
+     - Starting or stopping an actuator moves one electrode alone and kicks the mass node.
+     - KICK_STATE
+     - KICK_ANSWER
+     - KICK_RUN
+   * - 4
+     - Compensator stability was checked only in its easiest feedback state.
+     - fixed
+     - comp_stability measures reset, P alone and P with D, each with its real load, and prints
+       the lowest as pm_deg.
+     - comp_stability at every corner and at -20 and 85 C.
