@@ -8,8 +8,13 @@
 
 .subckt silpend vdd vss vact iref clk en cal_bypass e1 e2 mass pwm cal_done valid
 
+* req is asynchronous to the clock, so a standard-cell flop takes it at every falling clock edge;
+* the bridge then sees only clean flop edges, where a bridge on req itself stalled ngspice
+xclock_invert clock_b clk vdd vss sg13g2_inv_1
+xreq_sync req_sync clock_b req en vdd vss sg13g2_dfrbpq_1
+
 * logic in d_cosim, built from rtl/ by make
-aclkin [clk en cal_bypass req] [d_clk d_en d_bypass d_req] silpend_logic_in
+aclkin [clk en cal_bypass req_sync] [d_clk d_en d_bypass d_req] silpend_logic_in
 actrl [d_clk d_en d_bypass d_req] [d_bias_en d_ca_rst d_trim_sense d_smp d_force d_comp_rst d_comp_dj d_comp_par
 + d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_sel d_en_sensor d_en_ref d_cal_done d_valid] silpend_logic
 adrive [d_bias_en d_ca_rst d_trim_sense d_smp d_force d_comp_rst d_comp_dj d_comp_par
@@ -18,7 +23,9 @@ adrive [d_bias_en d_ca_rst d_trim_sense d_smp d_force d_comp_rst d_comp_dj d_com
 + l_trim5 l_trim4 l_trim3 l_trim2 l_trim1 l_trim0 l_sel l_en_sensor l_en_ref l_cal_done l_valid] silpend_logic_out
 .model silpend_logic d_cosim simulation="$ROOT/build/cosim/silpend_ctrl_cosim.so"
 * bridge edges: the standard-cell buffers below make the real ones
-.model silpend_logic_in adc_bridge(in_low={vdd/2-0.04} in_high={vdd/2+0.04} rise_delay=100p fall_delay=100p)
+* the 1 ns input delay keeps each logic event off the analog step that detected it; at 1 ps and
+* 100 ps, ngspice gave up mid-frame when an event met the comparator's regeneration
+.model silpend_logic_in adc_bridge(in_low={vdd/2-0.04} in_high={vdd/2+0.04} rise_delay=1n fall_delay=1n)
 .model silpend_logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=200p t_fall=200p)
 
 * phase and control buffers
@@ -59,6 +66,7 @@ cw_mass mass vss 40f
 cw_vx vx vss 30f
 cw_vcmd vcmd vss 20f
 cw_req req vss 30f
+cw_req_sync req_sync vss 5f
 cw_r1 r1 vss 60f
 cw_r2 r2 vss 60f
 cw_vcmi vcmi vss 30f

@@ -93,8 +93,9 @@ module silpend_ctrl #(
         end
     end
 
-    // req samples: the search decision at 12, the width limits half a tick inside the force window
-    always_ff @(negedge clk or negedge en) begin
+    // req arrives through a flop that takes it at each falling clock edge, so a value read here at
+    // the end of tick k is req at k + 0.5: the search decision at 11.5, the width limits at 8.5 and 15.5
+    always_ff @(posedge clk or negedge en) begin
         if (!en) begin
             req_at_12 <= 1'b0;
             req_low_early <= 1'b0;
