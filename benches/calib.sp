@@ -10,7 +10,9 @@ silpend calibration at zero input, trimmed and untrimmed readout
 .param t_bypass={t_en + (cal_frames + trimmed_frames + 0.2)*16*tick}
 .param t_stop={t_en + (cal_frames + trimmed_frames + untrimmed_frames + 1.5)*16*tick}
 * rshunt gives the held plates of the compensator a dc path for the operating point
-.options klu method=trap reltol=2e-3 vntol=1e-5 abstol=1e-10 rshunt=1e10
+* xmu 0.3 damps the trapezoidal rule, which otherwise rang on the small internal nodes of the
+* standard cells and switches until a clock edge stalled the step; gear stalled as well
+.options klu method=trap xmu=0.3 reltol=2e-3 vntol=1e-5 abstol=1e-10 rshunt=1e10
 
 * supplies, reference current and controls through real source impedances
 vsupply vdd_src 0 {vdd}

@@ -11,7 +11,9 @@ silpend closed loop from balance at half full scale
 .param run_frames=100
 .param t_stop={t_en + (run_frames + 19)*16*tick}
 * rshunt gives the held plates of the compensator a dc path for the operating point
-.options klu method=trap reltol=2e-3 vntol=1e-5 abstol=1e-10 rshunt=1e10
+* xmu 0.3 damps the trapezoidal rule, which otherwise rang on the small internal nodes of the
+* standard cells and switches until a clock edge stalled the step; gear stalled as well
+.options klu method=trap xmu=0.3 reltol=2e-3 vntol=1e-5 abstol=1e-10 rshunt=1e10
 
 * supplies, reference current and controls through real source impedances
 vsupply vdd_src 0 {vdd}
