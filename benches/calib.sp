@@ -12,7 +12,7 @@ silpend calibration at zero input, trimmed and untrimmed readout
 * rshunt gives the held plates of the compensator a dc path for the operating point
 * xmu 0.3 damps the trapezoidal rule, which otherwise rang on the small internal nodes of the
 * standard cells and switches until a clock edge stalled the step; gear stalled as well
-.options klu method=trap xmu=0.3 reltol=2e-3 vntol=1e-5 abstol=1e-10 rshunt=1e10
+.options klu method=trap xmu=0.3 reltol=2e-3 rshunt=1e10
 
 * supplies, reference current and controls through real source impedances
 vsupply vdd_src 0 {vdd}

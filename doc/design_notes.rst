@@ -62,4 +62,47 @@ Control logic
 Whole circuit
 -------------
 
-WHOLE_CIRCUIT_NOTES
+* The first whole-circuit frames cost about two minutes each at tt. ngspice's step ceiling was the
+  1 ns step of the .tran line, and the pulse clock set a breakpoint at every half tick. The bench
+  clock is now a 4.096 MHz sine, which sets no breakpoints (the logic sees its crossings through the
+  input bridge), and the decks use KLU with reltol 2e-3. On the first 3 us after enable at tt
+  (closedloop deck, devsim, one core) this, with vntol 1e-5 and abstol 1e-10 as well, took the run
+  from 116 s and 5312 time points to 55 s and 3490 points. The looser vntol and abstol were later
+  dropped (see the stops below).
+* The reference pair's sense edge kicked sum from +0.18 V to -0.65 V in every frame (closedloop deck
+  at tt, first frames after enable). The falling electrode of the actuator led the rising one by
+  2 to 3 ns, and the late one floated and was dragged below ground. The actuator now has one level
+  shifter for both electrodes, cross-coupled pre-driver chains and output switches with series rppd
+  that set matched 20 ns edges. On a block deck with the reference pair's coupling, the common
+  plate's excursion fell from -412 mV to -11/+7.5 mV at tt, and stays within 40 mV at ss and ff.
+* vcmi settled far too slowly (0.19 V seven frames after enable at tt), because the idle plate that
+  the select ties to it is about 310 pF and its divider was 41 kohm. It is now 20 kohm with 40 pF of
+  cap_cmim decoupling and settles within 11 frames at tt and 12 at ss on a block deck; the vcm divider
+  rose from 18 to 25 kohm to keep the bias cell within 150 uA at ff.
+* Whole-circuit runs stopped with "Timestep too small ... cause unrecorded" in the middle of a frame
+  at every corner (for example the calibration deck at tt at 39.45 us). Changing reltol, itl4, KLU
+  or the step ceiling did not move the stop. Three causes were found in turn, each on the shortest
+  deck that stopped:
+
+  * The logic's input bridge on req saw req cross while the pwmgen comparator regenerated. req is
+    asynchronous to the clock, so it now passes a kit flop (sg13g2_dfrbpq_1) clocked on the falling
+    clock edge, and the logic reads the flop at the next rising edge. With the bridge taken off req,
+    the calibration deck at tt ran past its former stop at 39.45 us (a 42 us run).
+  * With bridge input delays of 1 ps or 100 ps a clock event could land on the step that detected
+    it while the comparator regenerated (closed-loop deck at ss, stop at 2.87 us). The bridges now
+    have 1 ns delays.
+  * The trapezoidal rule rang point to point on small internal nodes of the standard cells and
+    switches (about +/-2 mV alternating every step), until a clock edge stalled the step (calibration
+    deck, mismatch seed 2, stop at 1.77 us). Gear stalled earlier on the ss closed-loop deck
+    (1.28 us). The decks now use the trapezoidal rule with xmu 0.3, which ran both decks through.
+  * With xmu 0.3 the runs still stopped where the regenerating flop of req or the comparator met
+    a clock edge (closed-loop deck at tt, 10.32 us), as long as vntol was 1e-5 and abstol 1e-10. With
+    ngspice's default vntol and abstol (reltol 2e-3 kept) the same deck ran past 16 us.
+  * A 2 ns step ceiling was set on the way and kept, so that no step spans the comparator's
+    regeneration.
+* The noise deck first held the floating sum node through 1 Tohm, which gate leakage overcame: the
+  charge amplifier's output sat at 2.5 mV and the electrode gain read 0.03 instead of about 11. It
+  now uses 100 Mohm with noisy=0, whose corner lies far below the double sampler's pass band.
+* The expanded netlist was checked once (noise deck at tt, show on two devices): the kit's
+  subcircuit computes junction areas, for example as 71.4 um2, ad 68.4 um2, ps 394 um and pd 374 um
+  on one charge-amplifier input device of 360 um in 36 fingers.
