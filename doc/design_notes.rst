@@ -106,3 +106,20 @@ Whole circuit
 * The expanded netlist was checked once (noise deck at tt, show on two devices): the kit's
   subcircuit computes junction areas, for example as 71.4 um2, ad 68.4 um2, ps 394 um and pd 374 um
   on one charge-amplifier input device of 360 um in 36 fingers.
+
+Frame cost and the CI budget
+----------------------------
+
+The cost of a whole-circuit frame was measured at tt with the closed-loop deck run by hand
+(scripts/devsim.py, one ngspice thread a run). With the sine clock, KLU, reltol 2e-3, a 2 ns step
+ceiling and the matched actuator, 43 us after enable (11 frames) took 283 s while three other such
+runs shared the 8-core machine, or about 26 s a frame. Earlier settings gave 21 s a frame with a
+10 ns ceiling, where the runs later stopped (see above). The plan's figure was 6 s a frame.
+
+The locked rows ask for three closed-loop runs of 119 frames and thirteen calibration runs (three
+corners and ten mismatch seeds) of 52.5 frames, about 1040 frames or 7.5 core-hours at 26 s a frame.
+That is about 56 minutes of whole-circuit runs on 8 cores, with the longest single run (a closed
+loop) near 52 minutes, and about 3.7 hours on 2 cores, which is beyond the 120 minutes that CI has.
+The calibration readout was shortened from 24 and 24 frames to 12 and 10 frames before this count.
+The next levers are the compensator's own phase logic (about 170 of its 240 transistors make phases
+that silpend_ctrl could make) and the number of standard-cell buffers.

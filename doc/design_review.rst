@@ -24,7 +24,9 @@ Findings on the plan
      - Sign table of the architecture, kept in every cell: inverting charge amplifier,
        non-inverting compensator (summing node on the amplifier's + input), rising ramp, and the
        search keeps a trial bit when req is high at tick 12.
-     - POLARITY_RUN
+     - Closed-loop transistor run with the mass released 20 nm off centre at zero input
+       (make polarity). Not completed yet: the whole-circuit runs stop in ngspice before the
+       release; listed in signoff/pending.
    * - 2
      - A first-difference PD gave 14, 17 and 22% overshoot at ss, tt and ff.
      - serious
@@ -41,7 +43,8 @@ Findings on the plan
      - cal_done rose while the loop was still capturing a 1 g sag.
      - serious
      - cal_done means the trim is held and the sensor connected; valid marks lock.
-     - CAPTURE_RUN
+     - Transistor run at tt with 1 g and the sensor released at its sag (make capture). Not
+       completed yet, for the same reason; listed in signoff/pending.
    * - 5
      - The D kick of a 16-LSB trial step was still present at the decision.
      - moderate
@@ -59,7 +62,8 @@ Findings on the plan
      - serious
      - The closed-loop bench clamps the sensor at balance until cal_done; the calibration bench
        uses one enable.
-     - TIMED_RUN
+     - Whole-circuit frames timed at tt (about 26 s a frame on one core, design notes), and the
+       CI budget redone from them.
    * - 8
      - The Cf reset charge moved the shared references and the mass potential.
      - moderate
@@ -105,7 +109,8 @@ Cases of the second reading
      - fixed in the logic
      - After each entry to run, release is armed only once valid has risen, or after 256 frames
        (1 ms) without it.
-     - CAPTURE_RUN at tt. Later: capture from +/-1 g with the real logic at 3.0 and 3.6 V.
+     - Later: capture from +/-1 g with the real logic at 3.0 and 3.6 V (listed in
+       signoff/pending).
    * - 2
      - Rows that must hold on the extracted layout were gated only on the schematic.
      - not built yet
@@ -114,9 +119,10 @@ Cases of the second reading
      - Listed in signoff/pending (drawn_core).
    * - 3
      - Starting or stopping an actuator moves one electrode alone and kicks the mass node.
-     - KICK_STATE
-     - KICK_ANSWER
-     - KICK_RUN
+     - still open
+     - Not simulated yet. The whole-circuit runs stop before the swap frame, and no ramped start
+       of the single electrode is built.
+     - Listed in signoff/pending (state_change_kick).
    * - 4
      - Compensator stability was checked only in its easiest feedback state.
      - fixed

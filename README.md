@@ -29,7 +29,27 @@ own offset, holds it and connects the sensor.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic (no layout is drawn yet). Those of the rows come from
+`signoff run signoff/silpend.toml` on a clean clone (the run that `make test` makes); the limits are
+the specification's.
+
+| Row | Limit | Figure | Where | Run |
+|---|---|---|---|---|
+| Trim DAC step at 3.0 V actuation | at most 0.8% FS | 0.0453 to 0.0460% FS | tt, ss, ff | trim bench |
+| Charge-amplifier OTA phase margin, switched load | at least 55 deg | 83.3 to 92.4 deg | every corner at -20 and 85 C | ca_stability bench |
+| Compensator OTA phase margin, lowest of reset, P and P+D | at least 55 deg | 63.5 to 79.7 deg | every corner at -20 and 85 C | comp_stability bench |
+| Dynamic range in 200 Hz (estimate from .noise with sampled folding, Brownian noise excluded) | at least 86 dB | 111.5 to 124.0 dB | every corner at -20 and 85 C | noise bench |
+| Closed-loop reading at half full scale | 47 to 51% (tt), 45 to 52% | not measured | | closedloop bench: ngspice stops before cal_done |
+| Power from both supplies | at most 3.6 mW | not measured | | closedloop bench: ngspice stops before cal_done |
+| Calibration time, offset after trim, offset before trim | 200 us, 0.5% FS | not measured | | calib bench: ngspice stops before cal_done |
+| Overshoot, settling, nonlinearity, model agreement | | not built | | the real-number model is not built yet |
+
+Block figures measured while the cells were designed (block decks run by hand at tt, schematic):
+charge-amplifier input gm 5.75 mS and 1.01 mA; compensator Kp 0.80 and Kd 16.0, 133 uA including
+its 10 uA bias; ramp span 0.400 V and comparator delay 15 ns; actuator edges 21 ns into 155 pF with
+0.09 ns of skew and 267 uA from vact at 256 kHz; bias 128 uA including the three 10 uA outputs.
+The whole-circuit decks do not run to the end yet: ngspice stops them with "timestep too small"
+in the first frames after enable. The design notes record what was found and tried.
 
 ## Use
 
