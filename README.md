@@ -44,7 +44,8 @@ the specification's.
 | Calibration time, offset after trim, offset before trim | 200 us, 0.5% FS | not measured | | calib bench: ngspice stops before cal_done |
 | Overshoot, settling, nonlinearity, model agreement | | not built | | the real-number model is not built yet |
 
-Block figures measured while the cells were designed (block decks run by hand at tt, schematic):
+Block figures measured while the cells were designed (block decks run by hand at tt and not
+committed, schematic):
 charge-amplifier input gm 5.75 mS and 1.01 mA; compensator Kp 0.80 and Kd 16.0, 133 uA including
 its 10 uA bias; ramp span 0.400 V and comparator delay 15 ns; actuator edges 21 ns into 155 pF with
 0.09 ns of skew and 267 uA from vact at 256 kHz; bias 128 uA including the three 10 uA outputs.
