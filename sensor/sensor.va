@@ -1,10 +1,8 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-// gap-closing mass-spring-damper with two sense and actuation electrodes
-// acc is the applied acceleration in g (1 V = 1 g); xo is the displacement in um (1 V = 1 um),
-// positive toward e1. A positive acc pushes the mass toward e2, so a positive reading pulls it back.
-// clamp (0 to 1 V) holds the mass at xset (um) for benches that start from balance.
+// acc in g (1 V = 1 g) pushes the mass toward e2; xo is x in um (1 V = 1 um), positive toward e1
+// clamp (0 to 1 V) holds the mass at xset (um), for benches that start from balance
 module silpend_sensor(e1, e2, mass, acc, xo, clamp, xset);
     inout e1, e2, mass;
     input acc, clamp, xset;
