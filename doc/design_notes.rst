@@ -98,6 +98,11 @@ Whole circuit
   * With xmu 0.3 the runs still stopped where the regenerating flop of req or the comparator met
     a clock edge (closed-loop deck at tt, 10.32 us), as long as vntol was 1e-5 and abstol 1e-10. With
     ngspice's default vntol and abstol (reltol 2e-3 kept) the same deck ran past 16 us.
+  * Open: with these settings the whole-circuit decks still stop before cal_done at every corner
+    and on every mismatch seed (closed loop at tt at 27.3 us, calibration at tt at 18.2 us; the
+    full list is in signoff/pending). Two hand runs with reltol 1e-3 in place of 2e-3 went past
+    such stops: the ss calibration deck past 11.3 us to the 14 us end of the run, and the tt
+    closed-loop deck past 27.3 us to the 34 us end. Whole runs with reltol 1e-3 are not made yet.
   * A 2 ns step ceiling was set on the way and kept, so that no step spans the comparator's
     regeneration.
 * The noise deck first held the floating sum node through 1 Tohm, which gate leakage overcame: the
@@ -121,5 +126,7 @@ corners and ten mismatch seeds) of 52.5 frames, about 1040 frames or 7.5 core-ho
 That is about 56 minutes of whole-circuit runs on 8 cores, with the longest single run (a closed
 loop) near 52 minutes, and about 3.7 hours on 2 cores, which is beyond the 120 minutes that CI has.
 The calibration readout was shortened from 24 and 24 frames to 12 and 10 frames before this count.
+The CI run at the end (.ci/run on a clean clone, 8 cores) took 1377 s, short only because every
+whole-circuit run stopped early.
 The next levers are the compensator's own phase logic (about 170 of its 240 transistors make phases
 that silpend_ctrl could make) and the number of standard-cell buffers.
