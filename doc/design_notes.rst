@@ -102,7 +102,10 @@ Whole circuit
     and on every mismatch seed (closed loop at tt at 27.3 us, calibration at tt at 18.2 us; the
     full list is in signoff/pending). Two hand runs with reltol 1e-3 in place of 2e-3 went past
     such stops: the ss calibration deck past 11.3 us to the 14 us end of the run, and the tt
-    closed-loop deck past 27.3 us to the 34 us end. Whole runs with reltol 1e-3 are not made yet.
+    closed-loop deck past 27.3 us to the 34 us end. Whole calibration runs with reltol 1e-3 then
+    stopped later but still stopped (tt at 28.9 us, ss at 27.4 us), so tolerances alone do not cure
+    it. Every stop seen so far falls where a regenerating node (the pwmgen comparator or the req
+    flop) switches at a logic event.
   * A 2 ns step ceiling was set on the way and kept, so that no step spans the comparator's
     regeneration.
 * The noise deck first held the floating sum node through 1 Tohm, which gate leakage overcame: the
