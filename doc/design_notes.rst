@@ -2,7 +2,9 @@ Design notes
 ============
 
 Each failure met while the blocks were designed and joined is kept here with its cause and its fix.
-Figures name the deck and corner that made them; all are from the schematic.
+All figures are from the schematic. Those of the block sections come from the block decks run
+while each cell was designed, which are not committed. Those of the whole-circuit section name the
+deck and corner that made them.
 
 Charge amplifier
 ----------------

@@ -30,8 +30,8 @@ Findings on the plan
    * - 2
      - A first-difference PD gave 14, 17 and 22% overshoot at ss, tt and ff.
      - serious
-     - Second-order backward difference in the compensator's D branch (Kd 16.0 and Kp 0.80
-       measured on the cell at tt).
+     - Second-order backward difference in the compensator's D branch (Kd 16.0 and Kp 0.80 from a
+       block transient of the cell at tt, run while it was designed and not committed).
      - Later: model steps at every corner and one transistor step at ff.
    * - 3
      - Overload pulled the mass in with a 6 um gap.
@@ -67,7 +67,8 @@ Findings on the plan
    * - 8
      - The Cf reset charge moved the shared references and the mass potential.
      - moderate
-     - Unity-gain reset, separate vcmr (4.4 kohm at tt), vcm and vcmi.
+     - Unity-gain reset, separate vcmr, vcm and vcmi (vcmr 4.4 kohm at tt on the bias cell's block
+       deck, not committed).
      - Later: closed-loop runs at -0.8 and +0.8 FS at ss and ff printing the references.
    * - 9
      - The ramp span followed iref and the MIM corner.
@@ -128,4 +129,5 @@ Cases of the second reading
      - fixed
      - comp_stability measures reset, P alone and P with D, each with its real load, and prints
        the lowest as pm_deg.
-     - comp_stability at every corner and at -20 and 85 C.
+     - comp_stability at every corner and at -20 and 85 C (63.5 degrees worst, signoff run of
+       .ci/run on a clean clone).

@@ -40,7 +40,7 @@ the specification's.
 | Compensator OTA phase margin, lowest of reset, P and P+D | at least 55 deg | 63.5 to 79.7 deg | every corner at -20 and 85 C | comp_stability bench |
 | Dynamic range in 200 Hz (estimate from .noise with sampled folding, Brownian noise excluded) | at least 86 dB | 111.5 to 124.0 dB | every corner at -20 and 85 C | noise bench |
 | Closed-loop reading at half full scale | 47 to 51% (tt), 45 to 52% | not measured | | closedloop bench: ngspice stops before cal_done |
-| Power from both supplies | at most 3.6 mW | not measured | | closedloop bench: ngspice stops before cal_done |
+| Power from vdd and vact (the bench's 10 uA reference current is not counted) | at most 3.6 mW | not measured | | closedloop bench: ngspice stops before cal_done |
 | Calibration time, offset after trim, offset before trim | 200 us, 0.5% FS | not measured | | calib bench: ngspice stops before cal_done |
 | Overshoot, settling, nonlinearity, model agreement | | not built | | the real-number model is not built yet |
 
