@@ -14,9 +14,9 @@ build/sensor/sensor.osdi: sensor/sensor.va
 	openvaf $< -o $@
 
 # vlnggen names the library after the first .v file
-build/cosim/silpend_ctrl_cosim.so: rtl/silpend_ctrl_cosim.v rtl/silpend_ctrl.sv
+build/cosim/silpend_ctrl_cosim.so: rtl/silpend_ctrl_cosim.v rtl/silpend_ctrl.sv rtl/silpend_phase.sv
 	rm -rf $(@D) && mkdir -p $(@D)
-	cd $(@D) && ngspice -- vlnggen ../../rtl/silpend_ctrl_cosim.v ../../rtl/silpend_ctrl.sv > vlnggen.log 2>&1 \
+	cd $(@D) && ngspice -- vlnggen ../../rtl/silpend_ctrl_cosim.v ../../rtl/silpend_ctrl.sv ../../rtl/silpend_phase.sv > vlnggen.log 2>&1 \
 	  || { tail -40 vlnggen.log; exit 1; }
 	test -f $@
 
@@ -48,10 +48,7 @@ RUNS := build/runs
 FRAME_US := 3.90625
 
 timed: build
-	mkdir -p $(RUNS)/timed
-	@start=$$(date +%s) && python3 scripts/devsim.py benches/closedloop.sp $(RUNS)/timed tt \
-	  t_stop=$$(python3 -c "print(f'{1 + 10 * $(FRAME_US):.4f}u')") && \
-	  echo "timed: $$(( $$(date +%s) - start )) s for 10 frames after enable, one core"
+	python3 scripts/timed.py $(RUNS)/timed $(CORNER)
 
 polarity: build
 	python3 scripts/devsim.py benches/closedloop.sp $(RUNS)/polarity tt input_g=0 xset_um=0.02 \

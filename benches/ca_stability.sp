@@ -16,22 +16,18 @@ vcmi_source vcmi_ideal 0 {vcmi}
 vcmr_source vcmr_ideal 0 {vdd/2}
 vzero zero 0 0
 
-* phases frozen in the sense state: rst low, sense high, code 32
-xrst_buffer rst zero vdd 0 sg13g2_buf_4
-xsense_buffer sense vdd vdd 0 sg13g2_buf_4
-xtrim5_buffer trim5 vdd vdd 0 sg13g2_buf_4
-xtrim_low_buffer trim_low zero vdd 0 sg13g2_buf_4
-xsel_high_buffer sel_high vdd vdd 0 sg13g2_buf_4
-xsel_low_buffer sel_low zero vdd 0 sg13g2_buf_4
+* phases frozen in the sense state: short and plate reset open, sense closed, code 32
+xhigh_buffer high vdd vdd 0 sg13g2_buf_4
+xlow_buffer low zero vdd 0 sg13g2_buf_4
 
-.subckt sense_loop vdd rst sense trim5 trim_low sel vcmi_ideal vcmr_ideal
+.subckt sense_loop vdd high low sel_sensor sel_reference vcmi_ideal vcmr_ideal
 + e1_level e2_level r1_level r2_level sum out
 iib 0 ib 10u
 rcmi vcmi_ideal vcmi 1k
 rcmr vcmr_ideal vcmr 1k
-xca vdd 0 ib vcmi vcmr sum out rst chargeamp
-xtrim vdd 0 sense trim5 trim_low trim_low trim_low trim_low trim_low sum trimdac
-xpair vdd 0 vcmi sel mass r1 r2 sum refpair
+xca vdd 0 ib vcmi vcmr sum out low high low low high chargeamp
+xtrim vdd 0 high low low low low low low sum trimdac
+xpair vdd 0 vcmi sel_sensor sel_reference mass r1 r2 sum refpair
 xsensor e1 e2 mass acceleration position clamp setpoint sensor
 vacceleration acceleration 0 0
 vclamp clamp 0 1
@@ -50,13 +46,13 @@ lhold shifted sum 1e6
 .ends sense_loop
 
 * e1 at vact and e2 at 0 V as in the sense phase; the idle pair at 0 V
-xsensor_gain vdd rst sense trim5 trim_low sel_high vcmi_ideal vcmr_ideal vact_level zero zero zero
+xsensor_gain vdd high low high low vcmi_ideal vcmr_ideal vact_level zero zero zero
 + sensor_gain_sum sensor_gain_out sense_loop
-xsensor_feedback vdd rst sense trim5 trim_low sel_high vcmi_ideal vcmr_ideal vact_level zero zero zero
+xsensor_feedback vdd high low high low vcmi_ideal vcmr_ideal vact_level zero zero zero
 + sensor_feedback_sum sensor_feedback_out sense_loop
-xreference_gain vdd rst sense trim5 trim_low sel_low vcmi_ideal vcmr_ideal zero zero vact_level zero
+xreference_gain vdd high low low high vcmi_ideal vcmr_ideal zero zero vact_level zero
 + reference_gain_sum reference_gain_out sense_loop
-xreference_feedback vdd rst sense trim5 trim_low sel_low vcmi_ideal vcmr_ideal zero zero vact_level zero
+xreference_feedback vdd high low low high vcmi_ideal vcmr_ideal zero zero vact_level zero
 + reference_feedback_sum reference_feedback_out sense_loop
 
 * the loop closes inside the cell, so it is measured by shunt injection at

@@ -13,11 +13,8 @@ iref vref_src iref 10u
 ven en 0 {vdd}
 
 * sense state: reset open, sensor selected, trim at mid-scale with its plates stepped
-vrst rst 0 0
-vsel sel 0 {vdd}
-vsense sense 0 {vdd}
-vcode5 trim5 0 {vdd}
-vcode0 trim0 0 0
+vhigh high 0 {vdd}
+vlow low 0 0
 * e1 carries the AC probe for the sensitivity; e2 is the other driven electrode
 ve1 e1 0 dc {vact} ac 1
 ve2 e2 0 0
@@ -26,9 +23,9 @@ vclamp clamp 0 1
 vxset xset 0 0
 
 xbias vdd 0 iref en ib_ca ib_comp ib_pwm vcmi vcmr vcm bias
-xca vdd 0 ib_ca vcmi vcmr sum vx rst chargeamp
-xtrim vdd 0 sense trim5 trim0 trim0 trim0 trim0 trim0 sum trimdac
-xref vdd 0 vcmi sel mass r1 r2 sum refpair
+xca vdd 0 ib_ca vcmi vcmr sum vx low high low low high chargeamp
+xtrim vdd 0 high low low low low low low sum trimdac
+xref vdd 0 vcmi high low mass r1 r2 sum refpair
 xsensor e1 e2 mass acc xo clamp xset sensor
 vr1 r1 0 0
 vr2 r2 0 {vact}

@@ -15,33 +15,36 @@ vdd vdd 0 {vdd}
 vcmi_source vcmi_ideal 0 {vcmi}
 vcmr_source vcmr_ideal 0 {vdd/2}
 
-* frame phases: reset except ticks 3.5 to 8, trim plates up from 4 to 8.5
-vrst rst_source 0 pulse({vdd} 0 {3.5*tick} {logic_edge} {logic_edge} {4.5*tick-logic_edge} {frame})
-vsense sense_source 0 pulse(0 {vdd} {4*tick} {logic_edge} {logic_edge} {4.5*tick-logic_edge} {frame})
-vhigh high 0 {vdd}
+* frame phases: short except ticks 3.5 to 8, sense from 3.5 to 8, plate reset except 3 to 8.5,
+* trim plates up from 4 to 8.5
+vshort short_source 0 pulse({vdd} 0 {3.5*tick} {logic_edge} {logic_edge} {4.5*tick-logic_edge} {frame})
+vsense sense_source 0 pulse(0 {vdd} {3.5*tick} {logic_edge} {logic_edge} {4.5*tick-logic_edge} {frame})
+vsense_b sense_b_source 0 pulse({vdd} 0 {3.5*tick} {logic_edge} {logic_edge} {4.5*tick-logic_edge} {frame})
+vplate plate_source 0 pulse({vdd} 0 {3*tick} {logic_edge} {logic_edge} {5.5*tick-logic_edge} {frame})
+vplate_b plate_b_source 0 pulse(0 {vdd} {3*tick} {logic_edge} {logic_edge} {5.5*tick-logic_edge} {frame})
+vstep step 0 pulse(0 {vdd} {4*tick} {logic_edge} {logic_edge} {4.5*tick-logic_edge} {frame})
+vstep_b step_b 0 pulse({vdd} 0 {4*tick} {logic_edge} {logic_edge} {4.5*tick-logic_edge} {frame})
 vlow low 0 0
 
 * electrodes: e1 up at the sense edge and down at tick 12, the balanced width
 ve1 e1_level 0 pulse(0 {vact} {4*tick} {edge} {edge} {8*tick-edge} {frame})
 ve2 e2_level 0 pulse({vact} 0 {4*tick} {edge} {edge} {8*tick-edge} {frame})
 
-.subckt trim_front vdd rst_source sense_source vcmi_ideal vcmr_ideal e1_level e2_level
-+ code5 code4 code3 code2 code1 code0 setpoint out
+.subckt trim_front vdd phases_short phases_sense phases_sense_b phases_plate phases_plate_b
++ vcmi_ideal vcmr_ideal e1_level e2_level step5 step4 step3 step2 step1 step0 step_b setpoint out
 iib 0 ib 10u
 rcmi vcmi_ideal vcmi 1k
 rcmr vcmr_ideal vcmr 1k
-xrst_buffer rst rst_source vdd 0 sg13g2_buf_4
-xsense_buffer sense sense_source vdd 0 sg13g2_buf_4
-xsel_buffer sel vdd vdd 0 sg13g2_buf_4
-xtrim5_buffer trim5 code5 vdd 0 sg13g2_buf_1
-xtrim4_buffer trim4 code4 vdd 0 sg13g2_buf_1
-xtrim3_buffer trim3 code3 vdd 0 sg13g2_buf_1
-xtrim2_buffer trim2 code2 vdd 0 sg13g2_buf_1
-xtrim1_buffer trim1 code1 vdd 0 sg13g2_buf_1
-xtrim0_buffer trim0 code0 vdd 0 sg13g2_buf_1
-xca vdd 0 ib vcmi vcmr sum out rst chargeamp
-xtrim vdd 0 sense trim5 trim4 trim3 trim2 trim1 trim0 sum trimdac
-xpair vdd 0 vcmi sel mass r1 r2 sum refpair
+xshort_buffer short phases_short vdd 0 sg13g2_buf_2
+xsense_buffer sense phases_sense vdd 0 sg13g2_buf_2
+xsense_b_buffer sense_b phases_sense_b vdd 0 sg13g2_buf_2
+xplate_buffer plate phases_plate vdd 0 sg13g2_buf_2
+xplate_b_buffer plate_b phases_plate_b vdd 0 sg13g2_buf_2
+xsel_buffer sel vdd vdd 0 sg13g2_buf_2
+xsel_b_buffer sel_b 0 vdd 0 sg13g2_buf_2
+xca vdd 0 ib vcmi vcmr sum out short sense sense_b plate plate_b chargeamp
+xtrim vdd 0 step5 step4 step3 step2 step1 step0 step_b sum trimdac
+xpair vdd 0 vcmi sel sel_b mass r1 r2 sum refpair
 xsensor e1 e2 mass acceleration position clamp setpoint sensor
 vacceleration acceleration 0 0
 vclamp clamp 0 1
@@ -59,10 +62,10 @@ xload_b out 0 cap_cmim w=57.68u l=57.68u
 vzero_position zero_position 0 0
 vplus_position plus_position 0 0.01
 vminus_position minus_position 0 -0.01
-xcode31 vdd rst_source sense_source vcmi_ideal vcmr_ideal e1_level e2_level low high high high high high zero_position out31 trim_front
-xcode33 vdd rst_source sense_source vcmi_ideal vcmr_ideal e1_level e2_level high low low low low high zero_position out33 trim_front
-xplus vdd rst_source sense_source vcmi_ideal vcmr_ideal e1_level e2_level high low low low low low plus_position out_plus trim_front
-xminus vdd rst_source sense_source vcmi_ideal vcmr_ideal e1_level e2_level high low low low low low minus_position out_minus trim_front
+xcode31 vdd short_source sense_source sense_b_source plate_source plate_b_source vcmi_ideal vcmr_ideal e1_level e2_level low step step step step step step_b zero_position out31 trim_front
+xcode33 vdd short_source sense_source sense_b_source plate_source plate_b_source vcmi_ideal vcmr_ideal e1_level e2_level step low low low low step step_b zero_position out33 trim_front
+xplus vdd short_source sense_source sense_b_source plate_source plate_b_source vcmi_ideal vcmr_ideal e1_level e2_level step low low low low low step_b plus_position out_plus trim_front
+xminus vdd short_source sense_source sense_b_source plate_source plate_b_source vcmi_ideal vcmr_ideal e1_level e2_level step low low low low low step_b minus_position out_minus trim_front
 
 .options method=gear reltol=1e-4
 .control

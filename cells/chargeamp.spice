@@ -1,4 +1,4 @@
-.subckt chargeamp vdd vss ib vcmi vcmr sum out rst
+.subckt chargeamp vdd vss ib vcmi vcmr sum out short sense sense_b plate plate_b
 
 * bias from ib
 * the mirrors sit at about 0.15 V of vds, below the diode's, so their
@@ -51,39 +51,23 @@ xload_minus load_minus mirror vdd vdd sg13_lv_pmos w=180u l=0.5u ng=18
 xpcas_plus mirror bias_pcas load_plus vdd sg13_lv_pmos w=400u l=0.5u ng=40
 xpcas_minus out bias_pcas load_minus vdd sg13_lv_pmos w=400u l=0.5u ng=40
 
-* non-overlapping phases from rst
-xrst_bar_n rst_bar rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xrst_bar_p rst_bar rst vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xnor_reset_n1 reset_pre rst_bar vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xnor_reset_n2 reset_pre sense_on vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xnor_reset_p1 reset_mid rst_bar vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
-xnor_reset_p2 reset_pre sense_on reset_mid vdd sg13_lv_pmos w=4u l=0.13u ng=1
-xnor_sense_n1 sense_pre rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xnor_sense_n2 sense_pre reset_on vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xnor_sense_p1 sense_mid rst vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
-xnor_sense_p2 sense_pre reset_on sense_mid vdd sg13_lv_pmos w=4u l=0.13u ng=1
-xreset_off_n reset_off reset_pre vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xreset_off_p reset_off reset_pre vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
-xreset_on_n reset_on reset_off vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xreset_on_p reset_on reset_off vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
-xsense_off_n sense_off sense_pre vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xsense_off_p sense_off sense_pre vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
-xsense_on_n sense_on sense_off vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xsense_on_p sense_on sense_off vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+* sense switch closes a delay cell after the short opens, so cf never sees both
+xsense_delay sense_on sense vdd vss sg13g2_dlygate4sd1_1
+xsense_b_delay sense_off sense_b vdd vss sg13g2_dlygate4sd1_1
 
 * reset switches
 * out and sum sit near vcmi in reset, so one nmos serves
-xshort out reset_on sum vss sg13_lv_nmos w=4u l=0.13u ng=1
-xplate_reset_n plate reset_on vcmr vss sg13_lv_nmos w=4u l=0.13u ng=1
-xplate_reset_p plate reset_off vcmr vdd sg13_lv_pmos w=8u l=0.13u ng=1
+xshort out short sum vss sg13_lv_nmos w=4u l=0.13u ng=1
+xplate_reset_n cf_plate plate vcmr vss sg13_lv_nmos w=4u l=0.13u ng=1
+xplate_reset_p cf_plate plate_b vcmr vdd sg13_lv_pmos w=8u l=0.13u ng=1
 
 * sense switch, in series with cf
-xplate_sense_n plate sense_on out vss sg13_lv_nmos w=10u l=0.13u ng=2
-xplate_sense_p plate sense_off out vdd sg13_lv_pmos w=20u l=0.13u ng=4
+xplate_sense_n cf_plate sense_on out vss sg13_lv_nmos w=10u l=0.13u ng=2
+xplate_sense_p cf_plate sense_off out vdd sg13_lv_pmos w=20u l=0.13u ng=4
 
 * feedback capacitor, 12 pF in two halves
-xcf_a sum plate cap_cmim w=63.19u l=63.19u
-xcf_b sum plate cap_cmim w=63.19u l=63.19u
+xcf_a sum cf_plate cap_cmim w=63.19u l=63.19u
+xcf_b sum cf_plate cap_cmim w=63.19u l=63.19u
 
 * estimated wire load
 cw_tail tail vss 20f
@@ -91,5 +75,5 @@ cw_fold_plus fold_plus vss 20f
 cw_fold_minus fold_minus vss 20f
 cw_mirror mirror vss 10f
 cw_boost_gate boost_gate vss 5f
-cw_plate plate vss 10f
+cw_plate cf_plate vss 10f
 .ends chargeamp

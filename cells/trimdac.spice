@@ -1,46 +1,15 @@
-.subckt trimdac vdd vss sense trim5 trim4 trim3 trim2 trim1 trim0 sum
+.subckt trimdac vdd vss step5 step4 step3 step2 step1 step0 step_offset sum
 
-* plate drivers, a set bit's plate rises with sense
-xnand5_na nand5 sense nand5_mid vss sg13_lv_nmos w=1u l=0.13u ng=1
-xnand5_nb nand5_mid trim5 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xnand5_pa nand5 sense vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xnand5_pb nand5 trim5 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xdrive5_n plate5 nand5 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xdrive5_p plate5 nand5 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xnand4_na nand4 sense nand4_mid vss sg13_lv_nmos w=1u l=0.13u ng=1
-xnand4_nb nand4_mid trim4 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xnand4_pa nand4 sense vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xnand4_pb nand4 trim4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xdrive4_n plate4 nand4 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xdrive4_p plate4 nand4 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xnand3_na nand3 sense nand3_mid vss sg13_lv_nmos w=1u l=0.13u ng=1
-xnand3_nb nand3_mid trim3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xnand3_pa nand3 sense vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xnand3_pb nand3 trim3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xdrive3_n plate3 nand3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xdrive3_p plate3 nand3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xnand2_na nand2 sense nand2_mid vss sg13_lv_nmos w=1u l=0.13u ng=1
-xnand2_nb nand2_mid trim2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xnand2_pa nand2 sense vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xnand2_pb nand2 trim2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xdrive2_n plate2 nand2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xdrive2_p plate2 nand2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xnand1_na nand1 sense nand1_mid vss sg13_lv_nmos w=1u l=0.13u ng=1
-xnand1_nb nand1_mid trim1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xnand1_pa nand1 sense vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xnand1_pb nand1 trim1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xdrive1_n plate1 nand1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xdrive1_p plate1 nand1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xnand0_na nand0 sense nand0_mid vss sg13_lv_nmos w=1u l=0.13u ng=1
-xnand0_nb nand0_mid trim0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xnand0_pa nand0 sense vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xnand0_pb nand0 trim0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xdrive0_n plate0 nand0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xdrive0_p plate0 nand0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-
-* offset plate falls with sense, so that code 32 injects nothing
-xdrive_offset_n plate_offset sense vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xdrive_offset_p plate_offset sense vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* plate drivers, one kit buffer a plate
+* the logic gates each bit with the sense phase, so a set bit's plate rises with the sense edge
+xdrive5 plate5 step5 vdd vss sg13g2_buf_1
+xdrive4 plate4 step4 vdd vss sg13g2_buf_1
+xdrive3 plate3 step3 vdd vss sg13g2_buf_1
+xdrive2 plate2 step2 vdd vss sg13g2_buf_1
+xdrive1 plate1 step1 vdd vss sg13g2_buf_1
+xdrive0 plate0 step0 vdd vss sg13g2_buf_1
+* offset plate falls with the sense edge, so that code 32 injects nothing
+xdrive_offset plate_offset step_offset vdd vss sg13g2_buf_1
 
 * binary array, unit 46 fF (5.5u square)
 * one instance a bit, each sized for 2^k units with the 0.04 fF/um edge term

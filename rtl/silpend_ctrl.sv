@@ -2,25 +2,32 @@
 
 module silpend_ctrl #(
     parameter int SETTLE_FRAMES = 16,
+    parameter int SWAP_FRAMES = 2,
     parameter int RELEASE_FRAMES = 32,
     parameter int OVERLOAD_FRAMES = 3,
     parameter int VALID_FRAMES = 8,
-    parameter int CAPTURE_TIMEOUT_FRAMES = 256
+    parameter int CAPTURE_TIMEOUT_FRAMES = 256,
+    parameter int RAMP_FRAMES = 2
 ) (
     input  logic       clk,
     input  logic       en,
     input  logic       cal_bypass,
     input  logic       req,
     output logic       bias_en,
-    output logic       ca_rst,
-    output logic       trim_sense,
-    output logic       smp,
-    output logic       force_window,
+    output logic       ca_short,
+    output logic       ca_sense,
+    output logic       ca_sense_b,
+    output logic       ca_plate,
+    output logic       ca_plate_b,
+    output logic [5:0] trim_plate,
+    output logic       trim_offset,
+    output logic       sel_sensor,
+    output logic       sel_reference,
     output logic       comp_rst,
     output logic       comp_dj,
     output logic       comp_par,
-    output logic [5:0] trim,
-    output logic       sel,
+    output logic       pwm_sense,
+    output logic       pwm_force,
     output logic       en_sensor,
     output logic       en_ref,
     output logic       cal_done,
@@ -36,86 +43,104 @@ module silpend_ctrl #(
     logic [2:0] bit_index;
     logic       step_second;
     logic [5:0] code;
+    logic [5:0] trim;
     logic       bypass;
+    logic [1:0] bypass_sync;
     logic [1:0] overloads;
     logic [3:0] quiet;
     logic       armed;
-    logic [1:0] bypass_sync;
-
-    // rising-edge phases, valid for the tick that starts at the edge
-    logic p_sense, p_force, p_trim, p_dj, p_tick8;
-    // falling-edge phases, valid from the middle of a tick
-    logic n_tick3to7, n_tick7, n_tick8;
-    logic req_at_12, req_low_early, req_high_late;
+    logic [1:0] ramp_frames;
+    logic       parity;
 
     wire [3:0] next_tick = tick + 4'd1;
     wire frame_end = tick == 4'd15;
+    wire running = en_sync[1];
     wire searching = state == SEARCH;
+    // an actuator ramps its electrode, so the front end stays in reset and the d branch off
+    wire hold = ramp_frames != 2'd0;
 
     always_ff @(posedge clk or negedge en) begin
         if (!en) en_sync <= 2'b00;
         else en_sync <= {en_sync[0], 1'b1};
     end
 
-    wire running = en_sync[1];
-
-    // tick counter and rising-edge phases
     always_ff @(posedge clk or negedge en) begin
         if (!en) begin
             tick <= 4'd15;
-            p_sense <= 1'b0;
-            p_force <= 1'b0;
-            p_trim <= 1'b0;
-            p_dj <= 1'b0;
-            p_tick8 <= 1'b0;
-            comp_par <= 1'b0;
+            parity <= 1'b0;
         end else if (running) begin
             tick <= next_tick;
-            p_sense <= next_tick >= 4'd4 && next_tick <= 4'd7;
-            p_force <= next_tick >= 4'd8;
-            p_trim <= next_tick >= 4'd4 && next_tick <= 4'd8;
-            p_dj <= next_tick == 4'd6 || next_tick == 4'd7;
-            p_tick8 <= next_tick == 4'd8;
-            if (frame_end) comp_par <= !comp_par;
+            if (frame_end) parity <= !parity;
         end
     end
 
-    // falling-edge phases
-    always_ff @(negedge clk or negedge en) begin
-        if (!en) begin
-            n_tick3to7 <= 1'b0;
-            n_tick7 <= 1'b0;
-            n_tick8 <= 1'b0;
-        end else if (running) begin
-            n_tick3to7 <= tick >= 4'd3 && tick <= 4'd7;
-            n_tick7 <= tick == 4'd7;
-            n_tick8 <= tick == 4'd8;
-        end
-    end
+    // phase windows in half ticks: 7 is tick 3.5, 16 is tick 8.0
+    logic w_short, w_sense, w_plate, w_trim;
 
-    // req arrives through a flop that takes it at each falling clock edge, so a value read here at
-    // the end of tick k is req at k + 0.5: the search decision at 11.5, the width limits at 8.5 and 15.5
+    silpend_phase #(.RISE(16), .FALL(7)) short_window (.clk, .reset_n(en), .running, .tick, .next_tick, .phase(w_short));
+    silpend_phase #(.RISE(7), .FALL(16)) sense_window (.clk, .reset_n(en), .running, .tick, .next_tick, .phase(w_sense));
+    silpend_phase #(.RISE(17), .FALL(6)) plate_window (.clk, .reset_n(en), .running, .tick, .next_tick, .phase(w_plate));
+    silpend_phase #(.RISE(8), .FALL(17)) trim_window (.clk, .reset_n(en), .running, .tick, .next_tick, .phase(w_trim));
+
+    // charge amplifier: reset while off and for the ramp frames; held states change at frame ends,
+    // where short and plate are on and sense is off, so the gating cannot cut a phase
+    wire active = running && !hold;
+    assign ca_short = !active || w_short;
+    assign ca_sense = active && w_sense;
+    assign ca_sense_b = !ca_sense;
+    assign ca_plate = !active || w_plate;
+    assign ca_plate_b = !ca_plate;
+
+    // trim plates step with the sense edge; code 32 steps the offset plate the other way
+    wire trim_step = active && w_trim;
+    assign trim_plate = trim & {6{trim_step}};
+    assign trim_offset = !trim_step;
+
+    // compensator and pulse-width generator
+    logic w_comp_sense, w_dj, w_pwm_sense, w_force;
+
+    silpend_phase #(.RISE(7), .FALL(16)) comp_window (.clk, .reset_n(en), .running, .tick, .next_tick, .phase(w_comp_sense));
+    silpend_phase #(.RISE(12), .FALL(15)) dj_window (.clk, .reset_n(en), .running, .tick, .next_tick, .phase(w_dj));
+    silpend_phase #(.RISE(8), .FALL(15)) pwm_sense_window (.clk, .reset_n(en), .running, .tick, .next_tick, .phase(w_pwm_sense));
+    silpend_phase #(.RISE(16), .FALL(0)) force_window (.clk, .reset_n(en), .running, .tick, .next_tick, .phase(w_force));
+
+    assign comp_rst = !(active && w_comp_sense);
+    assign comp_dj = active && !searching && w_dj;
+    assign comp_par = parity;
+    assign pwm_sense = w_pwm_sense;
+    assign pwm_force = w_force;
+
+    // req comes through a hysteresis bridge and two flops: taken at tick 12.0 for the search,
+    // at 8.5 and 15.5 for the full-width flags, each read one half tick or more later
+    logic req_12_first, req_12, low_first, low_late, high_first, high_late;
+
     always_ff @(posedge clk or negedge en) begin
         if (!en) begin
-            req_at_12 <= 1'b0;
-            req_low_early <= 1'b0;
-            req_high_late <= 1'b0;
+            req_12_first <= 1'b0;
+            req_12 <= 1'b0;
+            low_late <= 1'b0;
+            high_late <= 1'b0;
         end else begin
-            if (tick == 4'd11) req_at_12 <= req;
-            if (tick == 4'd8) req_low_early <= !req;
-            if (tick == 4'd15) req_high_late <= req;
+            if (next_tick == 4'd12) req_12_first <= req;
+            if (next_tick == 4'd13) req_12 <= req_12_first;
+            if (next_tick == 4'd9) low_late <= low_first;
+            if (next_tick == 4'd0) high_late <= high_first;
         end
     end
 
-    // each phase changes on one edge at a time, so the gates below cannot glitch
-    assign smp = p_sense && !n_tick7;
-    assign force_window = p_force;
-    assign trim_sense = p_trim && !n_tick8;
-    assign ca_rst = !(n_tick3to7 && !p_tick8);
-    assign comp_rst = ca_rst;
-    assign comp_dj = p_dj && !n_tick7 && !searching;
+    always_ff @(negedge clk or negedge en) begin
+        if (!en) begin
+            low_first <= 1'b0;
+            high_first <= 1'b0;
+        end else begin
+            if (tick == 4'd8) low_first <= !req;
+            if (tick == 4'd15) high_first <= req;
+        end
+    end
 
-    wire full_width = req_low_early || req_high_late;
+    // the low flag leaves the synchroniser at 9.0 and counts in its own frame; the high flag
+    // leaves at 16.0 and counts in the next one; ramp frames count neither
+    wire full_width = !hold && (low_late || high_late);
     wire overload = full_width && overloads + 2'd1 >= 2'(OVERLOAD_FRAMES) && armed;
     wire search_done = step_second && bit_index == 3'd0;
 
@@ -128,7 +153,7 @@ module silpend_ctrl #(
                 OFF: next_state = SETTLE;
                 SETTLE: if (frames == 8'(SETTLE_FRAMES - 1)) next_state = state_t'(bypass ? SWAP : SEARCH);
                 SEARCH: if (search_done) next_state = SWAP;
-                SWAP: next_state = RUN;
+                SWAP: if (frames == 8'(SWAP_FRAMES - 1)) next_state = RUN;
                 RUN: if (overload) next_state = RELEASE;
                 RELEASE: if (frames == 8'(RELEASE_FRAMES - 1)) next_state = RUN;
                 default: next_state = OFF;
@@ -141,7 +166,21 @@ module silpend_ctrl #(
         else bypass_sync <= {bypass_sync[0], cal_bypass};
     end
 
-    // calibration and overload counters, stepped at frame ends
+    // each search step keeps its trial bit while req is high at tick 12, which means the command is
+    // above mid-scale, and sets the next bit on trial
+    logic [5:0] next_code;
+
+    always_comb begin
+        next_code = code;
+        if (searching && step_second) begin
+            if (!req_12) next_code[bit_index] = 1'b0;
+            if (bit_index != 3'd0) next_code[bit_index - 3'd1] = 1'b1;
+        end
+    end
+
+    wire next_en_ref = next_state == SETTLE || next_state == SEARCH;
+    wire next_en_sensor = next_state == RUN;
+
     always_ff @(posedge clk or negedge en) begin
         if (!en) begin
             state <= OFF;
@@ -149,28 +188,34 @@ module silpend_ctrl #(
             bit_index <= 3'd5;
             step_second <= 1'b0;
             code <= 6'd32;
+            trim <= 6'd32;
             bypass <= 1'b0;
             overloads <= 2'd0;
             quiet <= 4'd0;
             armed <= 1'b0;
             valid <= 1'b0;
+            ramp_frames <= 2'd0;
+            en_ref <= 1'b0;
+            en_sensor <= 1'b0;
+            cal_done <= 1'b0;
         end else if (running && frame_end) begin
             state <= next_state;
             frames <= next_state != state ? 8'd0 : (frames == 8'hff ? frames : frames + 8'd1);
+            en_ref <= next_en_ref;
+            en_sensor <= next_en_sensor;
+            cal_done <= next_state == RUN || next_state == RELEASE;
+            if (next_en_ref != en_ref || next_en_sensor != en_sensor) ramp_frames <= 2'(RAMP_FRAMES);
+            else if (hold) ramp_frames <= ramp_frames - 2'd1;
+            code <= next_code;
+            // the trim moves only at frame ends, where every plate is at rest
+            trim <= bypass_sync[1] && next_state != SEARCH ? 6'd32 : next_code;
             case (state)
                 OFF: bypass <= bypass_sync[1];
                 SEARCH: begin
                     step_second <= !step_second;
-                    if (step_second) begin
-                        // req high at tick 12: the command is above mid-scale, so the trial bit stays
-                        if (!req_at_12) code[bit_index] <= 1'b0;
-                        if (bit_index != 3'd0) begin
-                            bit_index <= bit_index - 3'd1;
-                            code[bit_index - 3'd1] <= 1'b1;
-                        end
-                    end
+                    if (step_second && bit_index != 3'd0) bit_index <= bit_index - 3'd1;
                 end
-                RUN: begin
+                RUN: if (!hold) begin
                     overloads <= full_width ? (overloads == 2'd3 ? 2'd3 : overloads + 2'd1) : 2'd0;
                     quiet <= full_width ? 4'd0 : (quiet == 4'd15 ? 4'd15 : quiet + 4'd1);
                     if (full_width || overload) valid <= 1'b0;
@@ -185,32 +230,28 @@ module silpend_ctrl #(
                     overloads <= 2'd0;
                     quiet <= 4'd0;
                     valid <= 1'b0;
-                    if (state == SWAP) armed <= 1'b0;
+                    // the swap and the end of release both clear the arming
+                    armed <= 1'b0;
                 end
             endcase
         end
     end
 
-    // electrode drive and select follow the next state, so each changes at one edge
+    // the select moves at tick 8 of the last swap frame, with both pairs idle and the front end
+    // in reset; the reference switch opens a half tick before the sensor switch closes
     always_ff @(posedge clk or negedge en) begin
-        if (!en) begin
-            bias_en <= 1'b0;
-            en_ref <= 1'b0;
-            en_sensor <= 1'b0;
-            sel <= 1'b0;
-            cal_done <= 1'b0;
-        end else if (running) begin
-            bias_en <= 1'b1;
-            if (frame_end) begin
-                en_ref <= next_state == SETTLE || next_state == SEARCH;
-                en_sensor <= next_state == RUN;
-                cal_done <= next_state == RUN || next_state == RELEASE;
-            end
-            // the select moves in the middle of the swap frame, with both pairs idle
-            if (tick == 4'd8) sel <= state == SWAP || state == RUN || state == RELEASE;
-        end
+        if (!en) sel_reference <= 1'b1;
+        else if (running && tick == 4'd7) sel_reference <= !(state == SWAP && frames == 8'(SWAP_FRAMES - 1) || state == RUN || state == RELEASE);
     end
 
-    assign trim = bypass_sync[1] && state != SEARCH ? 6'd32 : code;
+    always_ff @(negedge clk or negedge en) begin
+        if (!en) sel_sensor <= 1'b0;
+        else if (running && tick == 4'd8) sel_sensor <= !sel_reference;
+    end
+
+    always_ff @(posedge clk or negedge en) begin
+        if (!en) bias_en <= 1'b0;
+        else if (running) bias_en <= 1'b1;
+    end
 
 endmodule
