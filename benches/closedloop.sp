@@ -9,11 +9,13 @@ silpend closed loop from balance at half full scale
 .param xset_um=-0.016
 .param t_en=1u
 .param run_frames=100
-.param t_stop={t_en + (run_frames + 19)*16*tick}
+.param t_stop={t_en + (run_frames + 20)*16*tick}
 * rshunt gives the held plates of the compensator a dc path for the operating point
 * xmu 0.3 damps the trapezoidal rule, which otherwise rang on the small internal nodes of the
-* standard cells and switches until a clock edge stalled the step; gear stalled as well
-.options klu method=trap xmu=0.3 reltol=2e-3 rshunt=1e10
+* standard cells and switches until a clock edge stalled the step
+* chgtol at a gate's charge and the 10 ns step ceiling make the step control resolve every gate
+* transition; with the default chgtol a step left a gate at mid-rail and newton diverged into nan
+.options klu method=trap xmu=0.3 reltol=2e-3 rshunt=1e10 chgtol=1e-17
 
 * supplies, reference current and controls through real source impedances
 vsupply vdd_src 0 {vdd}
@@ -22,8 +24,7 @@ vactsupply vact_src 0 {vact}
 ractsupply vact_src vact 0.2
 vrefsupply vref_src 0 {vdd}
 iref vref_src iref 10u
-* a sine clock sets no breakpoints, so the frame costs fewer time steps; the logic sees its crossings
-* the 2 ns step ceiling keeps a step from landing across the comparator's regeneration, where ngspice gave up
+* a sine clock sets no breakpoints, so the frame costs fewer time steps
 vclk clk_src 0 sin({vdd/2} {vdd/2} 4.096meg 0 0 -90)
 rclk clk_src clk 50
 ven en_src 0 pwl(0 0 {t_en} 0 {t_en+5n} {vdd})
@@ -44,7 +45,7 @@ xload_pwm pwm_load pwm vdd 0 sg13g2_buf_1
 xload_done done_load cal_done vdd 0 sg13g2_buf_1
 xload_valid valid_load valid vdd 0 sg13g2_buf_1
 
-.tran 2n {t_stop}
+.tran 10n {t_stop}
 .control
 save v(pwm) v(cal_done) v(valid) v(xo) v(vdd) v(vact) i(vsupply) i(vactsupply)
 run

@@ -5,17 +5,30 @@ from pathlib import Path
 
 import numpy as np
 
-from silpend.reading import FRAME, frame_readings, frame_start, mean_reading_pct
+from silpend.reading import FRAME, frame_readings, frame_start
 from silpend.waveform import MeasurementError, crossings, load
 
-BITS = [f"v(xdut.trim{bit})" for bit in range(5, -1, -1)]
+# trim plates, each the trim bit gated by the sense phase
+BITS = [f"v(xdut.step{bit})" for bit in range(5, -1, -1)]
 REFERENCES = ["v(xdut.vcmi)", "v(xdut.vcmr)", "v(xdut.vcm)", "v(xdut.ib_ca)", "v(xdut.ib_comp)", "v(xdut.ib_pwm)"]
 COLUMNS = ["v(pwm)", "v(cal_done)", "v(en)", "v(bypass)", "v(xo)", "v(vdd)", *BITS, *REFERENCES]
 
 
-def offset_pct(readings, averaged):
-    """The size of the zero-input reading, in % of full scale, whatever its sign."""
-    return abs(mean_reading_pct(readings, averaged))
+SETTLED_PCT = 0.02
+
+
+def settled_windows(readings, window, what):
+    """The mean readings of the last two windows of frames, in % of full scale.
+
+    The two must agree within SETTLED_PCT, or the loop has not settled and the figure is not known.
+    """
+    if window < 1 or len(readings) < 2 * window:
+        raise MeasurementError(f"{what}: {len(readings)} frames, fewer than two windows of {window}")
+    early = 100 * float(np.mean(readings[-2 * window:-window]))
+    late = 100 * float(np.mean(readings[-window:]))
+    if abs(late - early) > SETTLED_PCT:
+        raise MeasurementError(f"{what}: not settled, the last two windows read {early:.4f} and {late:.4f} % FS")
+    return early, late
 
 
 def trim_code(levels, vdd):
@@ -32,7 +45,7 @@ def first_rise(time, value, level, what):
     return float(found[0])
 
 
-def figures(path, averaged=6):
+def figures(path, window=8):
     time, wave = load(path, COLUMNS)
     vdd = float(np.median(wave["v(vdd)"]))
     enabled = first_rise(time, wave["v(en)"], vdd / 2, "en")
@@ -44,14 +57,20 @@ def figures(path, averaged=6):
     # the bypass passes a two-clock synchroniser, so the first whole frame after it is skipped
     later = start + (trimmed_frames + 1) * FRAME
     untrimmed = frame_readings(time, wave["v(pwm)"], vdd, later, int((time[-1] - later) // FRAME))
+    # the plates carry the code from tick 4 to 8.5 of a frame
+    sensing = start + (trimmed_frames - 1) * FRAME + 6 * FRAME / 16
+    trimmed_early, trimmed_late = settled_windows(trimmed, window, "trimmed readout")
+    untrimmed_early, untrimmed_late = settled_windows(untrimmed, window, "untrimmed readout")
     values = {
         "cal_time_us": 1e6 * (done - enabled),
-        "offset_pct": offset_pct(trimmed, averaged),
-        "offset_untrimmed_pct": offset_pct(untrimmed, averaged),
-        "offset_signed_pct": mean_reading_pct(trimmed, averaged),
-        "offset_untrimmed_signed_pct": mean_reading_pct(untrimmed, averaged),
-        "trimmed_spread_pct": 100 * float(np.ptp(trimmed[-averaged:])),
-        "code": trim_code([np.interp(bypass, time, wave[bit]) for bit in BITS], vdd),
+        "offset_pct": abs(trimmed_late),
+        "offset_untrimmed_pct": abs(untrimmed_late),
+        "offset_signed_pct": trimmed_late,
+        "offset_early_signed_pct": trimmed_early,
+        "offset_untrimmed_signed_pct": untrimmed_late,
+        "offset_untrimmed_early_signed_pct": untrimmed_early,
+        "trimmed_spread_pct": 100 * float(np.ptp(trimmed[-window:])),
+        "code": trim_code([np.interp(sensing, time, wave[bit]) for bit in BITS], vdd),
     }
     settle = enabled + 16 * FRAME
     for name in REFERENCES:

@@ -46,7 +46,7 @@ def calib_table(path, trimmed, untrimmed, code):
     columns = {"v(pwm)": request, "v(cal_done)": step(done - TICK), "v(en)": step(enabled), "v(bypass)": step(bypass),
                "v(xo)": np.zeros_like(time), "v(vdd)": np.full_like(time, 1.2)}
     for index, bit in enumerate(range(5, -1, -1)):
-        columns[f"v(xdut.trim{bit})"] = np.full_like(time, 1.2 * ((code >> bit) & 1))
+        columns[f"v(xdut.step{bit})"] = np.full_like(time, 1.2 * ((code >> bit) & 1))
     for name, final in (("vcmi", 0.3), ("vcmr", 0.6), ("vcm", 0.6), ("ib_ca", 0.5), ("ib_comp", 0.5), ("ib_pwm", 0.5)):
         columns[f"v(xdut.{name})"] = final * (1 - np.exp(-(time - enabled).clip(0) / 5e-6))
     write_table(path, time, columns)
@@ -54,15 +54,33 @@ def calib_table(path, trimmed, untrimmed, code):
 
 
 def test_calib_figures(tmp_path):
-    trimmed, untrimmed = [0.01] * 12 + [-0.002] * 12, [0.05] * 12 + [0.012] * 12
+    trimmed = [0.01] * 12 + [-0.002] * 8 + [-0.0021] * 8
+    untrimmed = [0.05] * 12 + [0.012] * 8 + [0.0121] * 8
     enabled, done = calib_table(tmp_path / "calib.txt", trimmed, untrimmed, 41)
     values = offset.figures(tmp_path / "calib.txt")
     assert values["cal_time_us"] == pytest.approx(1e6 * (done - TICK - enabled), abs=0.05)
-    assert values["offset_pct"] == pytest.approx(0.2, abs=0.01)
-    assert values["offset_signed_pct"] == pytest.approx(-0.2, abs=0.01)
-    assert values["offset_untrimmed_pct"] == pytest.approx(1.2, abs=0.01)
+    assert values["offset_pct"] == pytest.approx(0.21, abs=0.002)
+    assert values["offset_signed_pct"] == pytest.approx(-0.21, abs=0.002)
+    assert values["offset_early_signed_pct"] == pytest.approx(-0.2, abs=0.002)
+    assert values["offset_untrimmed_pct"] == pytest.approx(1.21, abs=0.002)
+    assert values["offset_untrimmed_early_signed_pct"] == pytest.approx(1.2, abs=0.002)
     assert values["code"] == 41
     assert values["vcmi_frame16_error_mv"] == pytest.approx(0.0, abs=1e-2)
+
+
+@pytest.mark.parametrize("late", [-0.0025, -0.0015])
+def test_calib_unsettled_readout_fails(tmp_path, late):
+    trimmed = [0.01] * 12 + [-0.002] * 8 + [late] * 8
+    untrimmed = [0.012] * 28
+    calib_table(tmp_path / "calib.txt", trimmed, untrimmed, 41)
+    with pytest.raises(MeasurementError, match="not settled"):
+        offset.figures(tmp_path / "calib.txt")
+
+
+def test_calib_short_readout_fails(tmp_path):
+    calib_table(tmp_path / "calib.txt", [-0.002] * 10, [0.012] * 28, 41)
+    with pytest.raises(MeasurementError, match="fewer than two windows"):
+        offset.figures(tmp_path / "calib.txt")
 
 
 def test_polarity_decay_and_growth(tmp_path):

@@ -1,18 +1,22 @@
 import numpy as np
 import pytest
 
-from silpend.offset import offset_pct, trim_code
+from silpend.offset import settled_windows, trim_code
 from silpend.waveform import MeasurementError
 
 
-def test_offset_takes_size_of_either_sign():
-    assert offset_pct(np.array([0.3, 0.003, 0.001]), 2) == pytest.approx(0.2)
-    assert offset_pct(np.array([-0.3, -0.003, -0.001]), 2) == pytest.approx(0.2)
+def test_windows_in_order():
+    early, late = settled_windows(np.array([0.3, 0.002, 0.002, 0.0021, 0.0023]), 2, "test")
+    assert early == pytest.approx(0.2)
+    assert late == pytest.approx(0.22)
+    early, late = settled_windows(np.array([-0.3, -0.0023, -0.0021, -0.002, -0.002]), 2, "test")
+    assert early == pytest.approx(-0.22)
+    assert late == pytest.approx(-0.2)
 
 
-def test_offset_needs_enough_frames():
+def test_windows_need_enough_frames():
     with pytest.raises(MeasurementError):
-        offset_pct(np.array([0.001]), 2)
+        settled_windows(np.array([0.001, 0.001, 0.001]), 2, "test")
 
 
 def test_trim_code_bit_order():
