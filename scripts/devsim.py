@@ -31,10 +31,10 @@ def inline(path, seen=()):
     return lines
 
 
-def main():
-    deck, run = Path(sys.argv[1]).resolve(), Path(sys.argv[2])
-    corner = CORNERS[sys.argv[3] if len(sys.argv) > 3 else "tt"]
-    extra = dict(word.split("=", 1) for word in sys.argv[4:])
+def prepare(deck, run, corner_name="tt", extra=None, control=None):
+    """Write RUN/deck.sp and RUN/.spiceinit; control replaces the deck's .control block."""
+    corner = CORNERS[corner_name]
+    extra = dict(extra or {})
     models = f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/ngspice/models"
     run.mkdir(parents=True, exist_ok=True)
     osdi = [f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/ngspice/osdi/{name}.osdi" for name in ("psp103", "r3_cmc", "mosvar")]
@@ -42,6 +42,10 @@ def main():
         osdi.append(str(ROOT / "build/sensor/sensor.osdi"))
     (run / ".spiceinit").write_text("set num_threads=1\n" + "".join(f"osdi {path}\n" for path in osdi))
     body = inline(deck)
+    if control is not None:
+        first = next(index for index, line in enumerate(body) if line.strip().lower() == ".control")
+        last = next(index for index, line in enumerate(body) if line.strip().lower() == ".endc")
+        body = body[:first] + control + body[last + 1:]
     text = [body[0],
             f".lib {models}/cornerMOSlv.lib mos_{corner['process']}",
             f".lib {models}/cornerMOShv.lib mos_{corner['process']}",
@@ -56,13 +60,23 @@ def main():
             *[f".param {name}={value}" for name, value in extra.items()],
             ".end"]
     (run / "deck.sp").write_text("\n".join(text) + "\n")
+
+
+def simulate(run):
+    """Run RUN/deck.sp; the exit code, or 1 where the log shows a simulator error."""
     with open(run / "ngspice.log", "w") as log:
         code = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT).returncode
     fatal = [line for line in (run / "ngspice.log").read_text(errors="replace").splitlines()
              if FATAL.search(line)]
     for line in fatal[:5]:
         print(f"devsim: {line.strip()[:200]}", file=sys.stderr)
-    sys.exit(code or bool(fatal))
+    return code or int(bool(fatal))
+
+
+def main():
+    deck, run = Path(sys.argv[1]).resolve(), Path(sys.argv[2])
+    prepare(deck, run, sys.argv[3] if len(sys.argv) > 3 else "tt", dict(word.split("=", 1) for word in sys.argv[4:]))
+    sys.exit(simulate(run))
 
 
 if __name__ == "__main__":
