@@ -14,15 +14,18 @@ xbuf_req req_logic req vdd vss sg13g2_buf_1
 
 * logic in d_cosim, built from rtl/ by make
 aclkin [clk_logic en cal_bypass req_logic] [d_clk d_en d_bypass d_req] silpend_logic_in
-actrl [d_clk d_en d_bypass d_req] [d_bias_en d_ca_short d_ca_sense d_ca_sense_b d_ca_plate d_ca_plate_b
-+ d_step5 d_step4 d_step3 d_step2 d_step1 d_step0 d_step_offset d_sel_sensor d_sel_reference
-+ d_comp_rst d_comp_dj d_comp_par d_pwm_sense d_pwm_force d_en_sensor d_en_ref d_cal_done d_valid] silpend_logic
-adrive [d_bias_en d_ca_short d_ca_sense d_ca_sense_b d_ca_plate d_ca_plate_b
-+ d_step5 d_step4 d_step3 d_step2 d_step1 d_step0 d_step_offset d_sel_sensor d_sel_reference
-+ d_comp_rst d_comp_dj d_comp_par d_pwm_sense d_pwm_force d_en_sensor d_en_ref d_cal_done d_valid]
-+ [l_bias_en l_ca_short l_ca_sense l_ca_sense_b l_ca_plate l_ca_plate_b
-+ step5 step4 step3 step2 step1 step0 step_offset l_sel_sensor l_sel_reference
-+ l_comp_rst l_comp_dj l_comp_par l_pwm_sense l_pwm_force l_en_sensor l_en_ref l_cal_done l_valid] silpend_logic_out
+actrl [d_clk d_en d_bypass d_req] [d_bias_en d_ca_short d_ca_sense d_ca_sense_b d_ca_plate d_ca_plate_b d_step5 d_step4 d_step3
++ d_step2 d_step1 d_step0 d_step_offset d_sel_sensor d_sel_reference d_comp_rst d_comp_dj d_comp_par
++ d_pwm_sense d_pwm_hold d_pwm_hold_b d_pwm_force d_pwm_force_b d_pwm_clear d_pwm_clear_b d_en_sensor
++ d_en_ref d_cal_done d_valid] silpend_logic
+adrive [d_bias_en d_ca_short d_ca_sense d_ca_sense_b d_ca_plate d_ca_plate_b d_step5 d_step4 d_step3
++ d_step2 d_step1 d_step0 d_step_offset d_sel_sensor d_sel_reference d_comp_rst d_comp_dj d_comp_par
++ d_pwm_sense d_pwm_hold d_pwm_hold_b d_pwm_force d_pwm_force_b d_pwm_clear d_pwm_clear_b d_en_sensor
++ d_en_ref d_cal_done d_valid]
++ [l_bias_en l_ca_short l_ca_sense l_ca_sense_b l_ca_plate l_ca_plate_b step5 step4 step3 step2
++ step1 step0 step_offset l_sel_sensor l_sel_reference l_comp_rst l_comp_dj l_comp_par l_pwm_sense
++ l_pwm_hold l_pwm_hold_b l_pwm_force l_pwm_force_b l_pwm_clear l_pwm_clear_b l_en_sensor l_en_ref
++ l_cal_done l_valid] silpend_logic_out
 .model silpend_logic d_cosim simulation="$ROOT/build/cosim/silpend_ctrl_cosim.so"
 * hysteresis (in_low above in_high), so a slow input never leaves the bridge unknown
 .model silpend_logic_in adc_bridge(in_low={vdd/2+0.1} in_high={vdd/2-0.1} rise_delay=1n fall_delay=1n)
@@ -43,7 +46,12 @@ xbuf_comp_rst comp_rst l_comp_rst vdd vss sg13g2_buf_2
 xbuf_comp_dj comp_dj l_comp_dj vdd vss sg13g2_buf_2
 xbuf_comp_par comp_par l_comp_par vdd vss sg13g2_buf_2
 xbuf_pwm_sense pwm_sense l_pwm_sense vdd vss sg13g2_buf_2
+xbuf_pwm_hold pwm_hold l_pwm_hold vdd vss sg13g2_buf_2
+xbuf_pwm_hold_b pwm_hold_b l_pwm_hold_b vdd vss sg13g2_buf_2
 xbuf_pwm_force pwm_force l_pwm_force vdd vss sg13g2_buf_2
+xbuf_pwm_force_b pwm_force_b l_pwm_force_b vdd vss sg13g2_buf_2
+xbuf_pwm_clear pwm_clear l_pwm_clear vdd vss sg13g2_buf_2
+xbuf_pwm_clear_b pwm_clear_b l_pwm_clear_b vdd vss sg13g2_buf_2
 xbuf_en_sensor en_sensor l_en_sensor vdd vss sg13g2_buf_1
 xbuf_en_ref en_ref l_en_ref vdd vss sg13g2_buf_1
 xbuf_cal_done cal_done l_cal_done vdd vss sg13g2_buf_2
@@ -56,7 +64,7 @@ xca vdd vss ib_ca vcmi vcmr sum vx ca_short ca_sense ca_sense_b ca_plate ca_plat
 xtrim vdd vss step5 step4 step3 step2 step1 step0 step_offset sum trimdac
 xref vdd vss vcmi sel_sensor sel_reference mass r1 r2 sum refpair
 xcomp vdd vss ib_comp vcm vx vcmd comp_rst comp_dj comp_par compensator
-xpwm vdd vss ib_pwm vcm vcmd pwm_sense pwm_force req pwmgen
+xpwm vdd vss ib_pwm vcm vcmd pwm_sense pwm_hold pwm_hold_b pwm_force pwm_force_b pwm_clear pwm_clear_b req pwmgen
 xact_sensor vdd vact vss req en_sensor e1 e2 actuator
 xact_ref vdd vact vss req en_ref r1 r2 actuator
 
@@ -76,14 +84,17 @@ cw_ca_sense ca_sense vss 15f
 cw_ca_sense_b ca_sense_b vss 15f
 cw_ca_plate ca_plate vss 15f
 cw_ca_plate_b ca_plate_b vss 15f
-cw_step5 step5 vss 10f
-cw_step_offset step_offset vss 10f
 cw_sel_sensor sel_sensor vss 20f
 cw_sel_reference sel_reference vss 20f
 cw_comp_rst comp_rst vss 15f
 cw_comp_dj comp_dj vss 15f
 cw_comp_par comp_par vss 15f
 cw_pwm_sense pwm_sense vss 15f
+cw_pwm_hold pwm_hold vss 15f
+cw_pwm_hold_b pwm_hold_b vss 15f
 cw_pwm_force pwm_force vss 15f
+cw_pwm_force_b pwm_force_b vss 15f
+cw_pwm_clear pwm_clear vss 15f
+cw_pwm_clear_b pwm_clear_b vss 15f
 
 .ends silpend

@@ -27,7 +27,12 @@ module silpend_ctrl #(
     output logic       comp_dj,
     output logic       comp_par,
     output logic       pwm_sense,
+    output logic       pwm_hold,
+    output logic       pwm_hold_b,
     output logic       pwm_force,
+    output logic       pwm_force_b,
+    output logic       pwm_clear,
+    output logic       pwm_clear_b,
     output logic       en_sensor,
     output logic       en_ref,
     output logic       cal_done,
@@ -97,18 +102,28 @@ module silpend_ctrl #(
     assign trim_offset = !trim_step;
 
     // compensator and pulse-width generator
-    logic w_comp_sense, w_dj, w_pwm_sense, w_force;
+    logic w_comp_sense, w_dj, w_pwm_sense, w_hold, w_force, w_count;
 
     silpend_phase #(.RISE(7), .FALL(16)) comp_window (.clk, .reset_n(en), .running, .tick, .next_tick, .phase(w_comp_sense));
     silpend_phase #(.RISE(12), .FALL(15)) dj_window (.clk, .reset_n(en), .running, .tick, .next_tick, .phase(w_dj));
     silpend_phase #(.RISE(8), .FALL(15)) pwm_sense_window (.clk, .reset_n(en), .running, .tick, .next_tick, .phase(w_pwm_sense));
+    silpend_phase #(.RISE(15), .FALL(0)) hold_window (.clk, .reset_n(en), .running, .tick, .next_tick, .phase(w_hold));
     silpend_phase #(.RISE(16), .FALL(0)) force_window (.clk, .reset_n(en), .running, .tick, .next_tick, .phase(w_force));
+    silpend_phase #(.RISE(8), .FALL(0)) count_window (.clk, .reset_n(en), .running, .tick, .next_tick, .phase(w_count));
 
     assign comp_rst = !(active && w_comp_sense);
     assign comp_dj = active && !searching && w_dj;
     assign comp_par = parity;
+    // pulse-width generator: sense sets req and pre-discharges the ramp, hold samples at 7.5, force
+    // lets the crossing end req, clear resets the ramp and ends req at full width; clear must rise no
+    // later than hold falls, because the cell parts the plate from the ramp first
     assign pwm_sense = w_pwm_sense;
+    assign pwm_hold = w_hold;
+    assign pwm_hold_b = !w_hold;
     assign pwm_force = w_force;
+    assign pwm_force_b = !w_force;
+    assign pwm_clear = !w_count;
+    assign pwm_clear_b = w_count;
 
     // req comes through a hysteresis bridge and two flops: taken at tick 12.0 for the search,
     // at 8.5 and 15.5 for the full-width flags, each read one half tick or more later
