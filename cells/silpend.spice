@@ -8,12 +8,10 @@
 
 .subckt silpend vdd vss vact iref clk en cal_bypass e1 e2 mass pwm cal_done valid
 
-* the clock pin and req each load one kit buffer, which the logic's bridge reads
-xbuf_clk clk_logic clk vdd vss sg13g2_buf_1
-xbuf_req req_logic req vdd vss sg13g2_buf_1
-
+* the bridge reads the clock pin itself: a kit buffer there cost about 40 time points at each of
+* the 32 clock edges a frame once chgtol resolves every gate transition
 * logic in d_cosim, built from rtl/ by make
-aclkin [clk_logic en cal_bypass req_logic] [d_clk d_en d_bypass d_req] silpend_logic_in
+aclkin [clk en cal_bypass pwm] [d_clk d_en d_bypass d_req] silpend_logic_in
 actrl [d_clk d_en d_bypass d_req] [d_bias_en d_ca_short d_ca_sense d_ca_sense_b d_ca_plate d_ca_plate_b d_step5 d_step4 d_step3
 + d_step2 d_step1 d_step0 d_step_offset d_sel_sensor d_sel_reference d_comp_rst d_comp_dj d_comp_par
 + d_pwm_sense d_pwm_hold d_pwm_hold_b d_pwm_force d_pwm_force_b d_pwm_clear d_pwm_clear_b d_en_sensor
@@ -56,6 +54,7 @@ xbuf_en_sensor en_sensor l_en_sensor vdd vss sg13g2_buf_1
 xbuf_en_ref en_ref l_en_ref vdd vss sg13g2_buf_1
 xbuf_cal_done cal_done l_cal_done vdd vss sg13g2_buf_2
 xbuf_valid valid l_valid vdd vss sg13g2_buf_2
+* the pwm pin's buffer is also the logic's copy of req
 xbuf_pwm pwm req vdd vss sg13g2_buf_2
 
 * analog blocks
@@ -69,6 +68,7 @@ xact_sensor vdd vact vss req en_sensor e1 e2 actuator
 xact_ref vdd vact vss req en_ref r1 r2 actuator
 
 * estimated wire load
+cw_clk clk vss 20f
 cw_sum sum vss 60f
 cw_mass mass vss 40f
 cw_vx vx vss 30f
