@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all build typical test pytest signoff pending corners core sweep clean timed polarity capture
+.PHONY: all build typical test pytest signoff pending corners core sweep clean timed polarity capture release span
 
 all: build
 
@@ -51,7 +51,7 @@ timed: build
 	python3 scripts/timed.py $(RUNS)/timed $(CORNER)
 
 polarity: build
-	python3 scripts/devsim.py benches/closedloop.sp $(RUNS)/polarity tt input_g=0 xset_um=0.02 \
+	python3 scripts/devsim.py benches/closedloop.sp $(RUNS)/polarity tt input_fs=0 xset_um=0.02 \
 	  t_stop=$$(python3 -c "print(f'{1 + 49 * $(FRAME_US):.4f}u')")
 	python3 -m silpend.runs polarity $(RUNS)/polarity
 
@@ -59,6 +59,20 @@ capture: build
 	python3 scripts/devsim.py benches/closedloop.sp $(RUNS)/capture tt input_g=1 xset_um=-0.2245 \
 	  t_stop=$$(python3 -c "print(f'{1 + 169 * $(FRAME_US):.4f}u')")
 	python3 -m silpend.runs capture $(RUNS)/capture
+
+# input at half full scale until valid has risen, then -1.2 FS: valid must fall and release run
+release: build
+	python3 scripts/devsim.py benches/closedloop.sp $(RUNS)/release $(CORNER) step_fs=-1.2 \
+	  t_step=$$(python3 -c "print(f'{1 + 50 * $(FRAME_US):.4f}u')") \
+	  t_stop=$$(python3 -c "print(f'{1 + 110 * $(FRAME_US):.4f}u')")
+	python3 -m silpend.runs release $(RUNS)/release $$(python3 -c "print(1 + 50 * $(FRAME_US))")
+
+# readings at -0.8 and +0.8 FS from balance
+span: build
+	python3 scripts/devsim.py benches/closedloop.sp $(RUNS)/span_low $(CORNER) input_fs=-0.8 xset_um=0.0256
+	SIGNOFF_DIR=$(RUNS)/span_low python3 -m silpend.closedloop
+	python3 scripts/devsim.py benches/closedloop.sp $(RUNS)/span_high $(CORNER) input_fs=0.8 xset_um=-0.0256
+	SIGNOFF_DIR=$(RUNS)/span_high python3 -m silpend.closedloop
 
 corners core sweep:
 	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1

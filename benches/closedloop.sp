@@ -6,6 +6,9 @@ silpend closed loop from balance at half full scale
 .param afs_g={0.5*140e-12*vact*(vact-2*vcmi)/(2*10e-6*0.64e-6)/9.80665}
 .param input_fs=0.5
 .param input_g={input_fs*afs_g}
+* a later input step, off unless a recorded run sets it
+.param step_fs={input_fs}
+.param t_step=1
 .param xset_um=-0.016
 .param t_en=1u
 .param run_frames=100
@@ -33,7 +36,7 @@ vbypass bypass_src 0 {vdd}
 rbypass bypass_src bypass 1k
 
 * sensor at half full scale, clamped at balance until cal_done
-vacc acc 0 {input_g}
+vacc acc 0 pwl(0 {input_g} {t_step} {input_g} {t_step+1u} {step_fs*afs_g})
 bclamp clamp 0 v=0.5*(1-tanh(40*(v(cal_done)/{vdd}-0.5)))
 vxset xset 0 {xset_um}
 
@@ -47,11 +50,12 @@ xload_valid valid_load valid vdd 0 sg13g2_buf_1
 
 .tran 10n {t_stop}
 .control
-save v(pwm) v(cal_done) v(valid) v(xo) v(vdd) v(vact) i(vsupply) i(vactsupply)
+save v(pwm) v(cal_done) v(valid) v(xo) v(vdd) v(vact) i(vsupply) i(vactsupply) v(xdut.sum) v(mass)
 run
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
 wrdata closedloop.txt v(pwm) v(cal_done) v(valid) v(xo) v(vdd) v(vact) i(vsupply) i(vactsupply)
++ v(xdut.sum) v(mass)
 .endc
 .end

@@ -8,7 +8,20 @@ import numpy as np
 from silpend.reading import FRAME, average_power, frame_readings, frame_start, mean_reading_pct
 from silpend.waveform import MeasurementError, crossings, load
 
-COLUMNS = ["v(pwm)", "v(cal_done)", "v(valid)", "v(xo)", "v(vdd)", "v(vact)", "i(vsupply)", "i(vactsupply)"]
+COLUMNS = ["v(pwm)", "v(cal_done)", "v(valid)", "v(xo)", "v(vdd)", "v(vact)", "i(vsupply)", "i(vactsupply)",
+           "v(xdut.sum)", "v(mass)"]
+
+
+def extremes(time, wave, after):
+    """The lowest and highest summing-node and mass voltages from a time on."""
+    late = time >= after
+    if not late.any():
+        raise MeasurementError(f"the record ends before {after * 1e6:.3f} us")
+    values = {}
+    for name, label in (("v(xdut.sum)", "sum"), ("v(mass)", "mass")):
+        values[f"{label}_min_v"] = float(np.min(wave[name][late]))
+        values[f"{label}_max_v"] = float(np.max(wave[name][late]))
+    return values
 
 
 def figures(path, run_frames=100, averaged=40):
@@ -23,7 +36,7 @@ def figures(path, run_frames=100, averaged=40):
     power = (average_power(time, -wave["i(vsupply)"] * wave["v(vdd)"], 1.0, last, averaged)
              + average_power(time, -wave["i(vactsupply)"] * wave["v(vact)"], 1.0, last, averaged))
     tail = readings[-averaged:]
-    return {
+    return extremes(time, wave, done[0]) | {
         "reading_pct": mean_reading_pct(readings, averaged),
         "reading_spread_pct": 100 * float(np.ptp(tail)),
         "power_mw": 1e3 * power,

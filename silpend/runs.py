@@ -1,13 +1,13 @@
 """Figures of the recorded whole-circuit runs that hold no row: polarity and capture.
 
-usage: python3 -m silpend.runs polarity|capture FOLDER
+usage: python3 -m silpend.runs polarity|capture|release FOLDER [step_us]
 """
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from silpend.closedloop import COLUMNS
+from silpend.closedloop import COLUMNS, extremes
 from silpend.reading import FRAME
 from silpend.waveform import MeasurementError, crossings, load
 
@@ -44,13 +44,34 @@ def capture(time, wave, vdd):
     return figures
 
 
+def release(time, wave, vdd, step):
+    """After an overload step: when valid falls and rises again, and the summing node and mass extremes."""
+    done = crossings(time, wave["v(cal_done)"], vdd / 2, rising=True)
+    if len(done) == 0:
+        raise MeasurementError("cal_done never rose")
+    rises = crossings(time, wave["v(valid)"], vdd / 2, rising=True)
+    falls = crossings(time, wave["v(valid)"], vdd / 2, rising=False)
+    before = rises[rises < step]
+    if len(before) == 0:
+        raise MeasurementError("valid never rose before the step")
+    fall = falls[falls > step]
+    figures = {"valid_rise_us": 1e6 * float(before[0]), "step_us": 1e6 * step}
+    figures["valid_fall_after_step_us"] = 1e6 * float(fall[0] - step) if len(fall) else float("nan")
+    again = rises[rises > step]
+    figures["valid_again_after_step_us"] = 1e6 * float(again[0] - step) if len(again) else float("nan")
+    return figures | extremes(time, wave, float(done[0]))
+
+
 def main():
-    if len(sys.argv) != 3 or sys.argv[1] not in ("polarity", "capture"):
+    if len(sys.argv) not in (3, 4) or sys.argv[1] not in ("polarity", "capture", "release"):
         sys.exit(__doc__.strip().split("\n")[-1])
     try:
         time, wave = load(Path(sys.argv[2]) / "closedloop.txt", COLUMNS)
         vdd = float(np.median(wave["v(vdd)"]))
-        figures = (polarity if sys.argv[1] == "polarity" else capture)(time, wave, vdd)
+        if sys.argv[1] == "release":
+            figures = release(time, wave, vdd, float(sys.argv[3]) * 1e-6)
+        else:
+            figures = (polarity if sys.argv[1] == "polarity" else capture)(time, wave, vdd)
     except MeasurementError as error:
         sys.exit(f"{sys.argv[1]}: {error}")
     for name, value in figures.items():

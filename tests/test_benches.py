@@ -12,7 +12,8 @@ def closedloop_table(path, readings, done_at):
     step = lambda moment: 1.2 * (time >= moment)
     columns = {"v(pwm)": request, "v(cal_done)": step(done_at - 2 * TICK), "v(valid)": step(done_at + 10 * FRAME),
                "v(xo)": np.full_like(time, -0.016), "v(vdd)": np.full_like(time, 1.2), "v(vact)": np.full_like(time, 3.3),
-               "i(vsupply)": np.full_like(time, -1.5e-3), "i(vactsupply)": np.full_like(time, -0.3e-3)}
+               "i(vsupply)": np.full_like(time, -1.5e-3), "i(vactsupply)": np.full_like(time, -0.3e-3),
+               "v(xdut.sum)": 0.3 + 0.05 * np.sin(time / 1e-6), "v(mass)": np.full_like(time, 0.3)}
     write_table(path, time, columns)
 
 
@@ -23,6 +24,8 @@ def test_closedloop_figures(tmp_path):
     assert values["reading_pct"] == pytest.approx(49.0, abs=0.2)
     assert values["power_mw"] == pytest.approx(1.2 * 1.5 + 3.3 * 0.3, rel=1e-3)
     assert values["displacement_end_nm"] == pytest.approx(-16, abs=0.01)
+    assert values["sum_min_v"] == pytest.approx(0.25, abs=1e-3)
+    assert values["sum_max_v"] == pytest.approx(0.35, abs=1e-3)
 
 
 def test_closedloop_needs_cal_done(tmp_path):
@@ -105,3 +108,17 @@ def test_capture_time(tmp_path):
     wave["v(cal_done)"] = np.zeros_like(time)
     with pytest.raises(MeasurementError):
         runs.capture(time, wave, 1.2)
+
+
+def test_release_after_step(tmp_path):
+    from silpend import runs
+    time = np.linspace(0, 400e-6, 40001)
+    wave = {"v(cal_done)": 1.2 * (time >= 80e-6), "v(valid)": 1.2 * ((time >= 150e-6) & ((time < 212e-6) | (time >= 390e-6))),
+            "v(xdut.sum)": 0.3 + 0.2 * (np.abs(time - 300e-6) < 1e-6), "v(mass)": np.full_like(time, 0.3)}
+    figures = runs.release(time, wave, 1.2, 200e-6)
+    assert figures["valid_fall_after_step_us"] == pytest.approx(12, abs=0.05)
+    assert figures["valid_again_after_step_us"] == pytest.approx(190, abs=0.05)
+    assert figures["sum_max_v"] == pytest.approx(0.5, abs=1e-6)
+    wave["v(valid)"] = np.zeros_like(time)
+    with pytest.raises(MeasurementError):
+        runs.release(time, wave, 1.2, 200e-6)
