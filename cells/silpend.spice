@@ -13,15 +13,24 @@
 * logic in d_cosim, built from rtl/ by make
 aclkin [clk en cal_bypass pwm] [d_clk d_en d_bypass d_req] silpend_logic_in
 actrl [d_clk d_en d_bypass d_req] [d_bias_en d_ca_short d_ca_sense d_ca_sense_b d_ca_plate d_ca_plate_b d_step5 d_step4 d_step3
-+ d_step2 d_step1 d_step0 d_step_offset d_sel_sensor d_sel_reference d_comp_rst d_comp_dj d_comp_par
++ d_step2 d_step1 d_step0 d_step_offset d_sel_sensor d_sel_reference d_comp_reset d_comp_reset_b
++ d_comp_sense d_comp_sense_b d_comp_hold d_comp_hold_b d_comp_parity d_comp_parity_b d_comp_sample_odd
++ d_comp_sample_odd_b d_comp_sample_even d_comp_sample_even_b d_comp_merge_odd d_comp_merge_odd_b
++ d_comp_merge_even d_comp_merge_even_b d_comp_read_odd d_comp_read_odd_b d_comp_read_even d_comp_read_even_b
 + d_pwm_sense d_pwm_hold d_pwm_hold_b d_pwm_force d_pwm_force_b d_pwm_clear d_pwm_clear_b d_en_sensor
 + d_en_ref d_cal_done d_valid] silpend_logic
 adrive [d_bias_en d_ca_short d_ca_sense d_ca_sense_b d_ca_plate d_ca_plate_b d_step5 d_step4 d_step3
-+ d_step2 d_step1 d_step0 d_step_offset d_sel_sensor d_sel_reference d_comp_rst d_comp_dj d_comp_par
++ d_step2 d_step1 d_step0 d_step_offset d_sel_sensor d_sel_reference d_comp_reset d_comp_reset_b
++ d_comp_sense d_comp_sense_b d_comp_hold d_comp_hold_b d_comp_parity d_comp_parity_b d_comp_sample_odd
++ d_comp_sample_odd_b d_comp_sample_even d_comp_sample_even_b d_comp_merge_odd d_comp_merge_odd_b
++ d_comp_merge_even d_comp_merge_even_b d_comp_read_odd d_comp_read_odd_b d_comp_read_even d_comp_read_even_b
 + d_pwm_sense d_pwm_hold d_pwm_hold_b d_pwm_force d_pwm_force_b d_pwm_clear d_pwm_clear_b d_en_sensor
 + d_en_ref d_cal_done d_valid]
 + [l_bias_en l_ca_short l_ca_sense l_ca_sense_b l_ca_plate l_ca_plate_b step5 step4 step3 step2
-+ step1 step0 step_offset l_sel_sensor l_sel_reference l_comp_rst l_comp_dj l_comp_par l_pwm_sense
++ step1 step0 step_offset l_sel_sensor l_sel_reference l_comp_reset l_comp_reset_b l_comp_sense
++ l_comp_sense_b l_comp_hold l_comp_hold_b l_comp_parity l_comp_parity_b l_comp_sample_odd l_comp_sample_odd_b
++ l_comp_sample_even l_comp_sample_even_b l_comp_merge_odd l_comp_merge_odd_b l_comp_merge_even
++ l_comp_merge_even_b l_comp_read_odd l_comp_read_odd_b l_comp_read_even l_comp_read_even_b l_pwm_sense
 + l_pwm_hold l_pwm_hold_b l_pwm_force l_pwm_force_b l_pwm_clear l_pwm_clear_b l_en_sensor l_en_ref
 + l_cal_done l_valid] silpend_logic_out
 .model silpend_logic d_cosim simulation="$ROOT/build/cosim/silpend_ctrl_cosim.so"
@@ -40,9 +49,27 @@ xbuf_ca_plate_b ca_plate_b l_ca_plate_b vdd vss sg13g2_buf_2
 * 320 um of select gate each
 xbuf_sel_sensor sel_sensor l_sel_sensor vdd vss sg13g2_buf_4
 xbuf_sel_reference sel_reference l_sel_reference vdd vss sg13g2_buf_4
-xbuf_comp_rst comp_rst l_comp_rst vdd vss sg13g2_buf_2
-xbuf_comp_dj comp_dj l_comp_dj vdd vss sg13g2_buf_2
-xbuf_comp_par comp_par l_comp_par vdd vss sg13g2_buf_2
+* reset, sense and parity each switch about 100 um of gate
+xbuf_comp_reset comp_reset l_comp_reset vdd vss sg13g2_buf_4
+xbuf_comp_reset_b comp_reset_b l_comp_reset_b vdd vss sg13g2_buf_4
+xbuf_comp_sense comp_sense l_comp_sense vdd vss sg13g2_buf_4
+xbuf_comp_sense_b comp_sense_b l_comp_sense_b vdd vss sg13g2_buf_4
+xbuf_comp_hold comp_hold l_comp_hold vdd vss sg13g2_buf_2
+xbuf_comp_hold_b comp_hold_b l_comp_hold_b vdd vss sg13g2_buf_2
+xbuf_comp_parity comp_parity l_comp_parity vdd vss sg13g2_buf_4
+xbuf_comp_parity_b comp_parity_b l_comp_parity_b vdd vss sg13g2_buf_4
+xbuf_comp_sample_odd comp_sample_odd l_comp_sample_odd vdd vss sg13g2_buf_2
+xbuf_comp_sample_odd_b comp_sample_odd_b l_comp_sample_odd_b vdd vss sg13g2_buf_2
+xbuf_comp_sample_even comp_sample_even l_comp_sample_even vdd vss sg13g2_buf_2
+xbuf_comp_sample_even_b comp_sample_even_b l_comp_sample_even_b vdd vss sg13g2_buf_2
+xbuf_comp_merge_odd comp_merge_odd l_comp_merge_odd vdd vss sg13g2_buf_2
+xbuf_comp_merge_odd_b comp_merge_odd_b l_comp_merge_odd_b vdd vss sg13g2_buf_2
+xbuf_comp_merge_even comp_merge_even l_comp_merge_even vdd vss sg13g2_buf_2
+xbuf_comp_merge_even_b comp_merge_even_b l_comp_merge_even_b vdd vss sg13g2_buf_2
+xbuf_comp_read_odd comp_read_odd l_comp_read_odd vdd vss sg13g2_buf_2
+xbuf_comp_read_odd_b comp_read_odd_b l_comp_read_odd_b vdd vss sg13g2_buf_2
+xbuf_comp_read_even comp_read_even l_comp_read_even vdd vss sg13g2_buf_2
+xbuf_comp_read_even_b comp_read_even_b l_comp_read_even_b vdd vss sg13g2_buf_2
 xbuf_pwm_sense pwm_sense l_pwm_sense vdd vss sg13g2_buf_2
 xbuf_pwm_hold pwm_hold l_pwm_hold vdd vss sg13g2_buf_2
 xbuf_pwm_hold_b pwm_hold_b l_pwm_hold_b vdd vss sg13g2_buf_2
@@ -62,7 +89,10 @@ xbias vdd vss iref bias_en ib_ca ib_comp ib_pwm vcmi vcmr vcm bias
 xca vdd vss ib_ca vcmi vcmr sum vx ca_short ca_sense ca_sense_b ca_plate ca_plate_b chargeamp
 xtrim vdd vss step5 step4 step3 step2 step1 step0 step_offset sum trimdac
 xref vdd vss vcmi sel_sensor sel_reference mass r1 r2 sum refpair
-xcomp vdd vss ib_comp vcm vx vcmd comp_rst comp_dj comp_par compensator
+xcomp vdd vss ib_comp vcm vx vcmd comp_reset comp_reset_b comp_sense comp_sense_b comp_hold comp_hold_b
++ comp_parity comp_parity_b comp_sample_odd comp_sample_odd_b comp_sample_even comp_sample_even_b
++ comp_merge_odd comp_merge_odd_b comp_merge_even comp_merge_even_b comp_read_odd comp_read_odd_b
++ comp_read_even comp_read_even_b compensator
 xpwm vdd vss ib_pwm vcm vcmd pwm_sense pwm_hold pwm_hold_b pwm_force pwm_force_b pwm_clear pwm_clear_b req pwmgen
 xact_sensor vdd vact vss req en_sensor e1 e2 actuator
 xact_ref vdd vact vss req en_ref r1 r2 actuator
@@ -86,9 +116,26 @@ cw_ca_plate ca_plate vss 15f
 cw_ca_plate_b ca_plate_b vss 15f
 cw_sel_sensor sel_sensor vss 20f
 cw_sel_reference sel_reference vss 20f
-cw_comp_rst comp_rst vss 15f
-cw_comp_dj comp_dj vss 15f
-cw_comp_par comp_par vss 15f
+cw_comp_reset comp_reset vss 15f
+cw_comp_reset_b comp_reset_b vss 15f
+cw_comp_sense comp_sense vss 15f
+cw_comp_sense_b comp_sense_b vss 15f
+cw_comp_hold comp_hold vss 15f
+cw_comp_hold_b comp_hold_b vss 15f
+cw_comp_parity comp_parity vss 15f
+cw_comp_parity_b comp_parity_b vss 15f
+cw_comp_sample_odd comp_sample_odd vss 15f
+cw_comp_sample_odd_b comp_sample_odd_b vss 15f
+cw_comp_sample_even comp_sample_even vss 15f
+cw_comp_sample_even_b comp_sample_even_b vss 15f
+cw_comp_merge_odd comp_merge_odd vss 15f
+cw_comp_merge_odd_b comp_merge_odd_b vss 15f
+cw_comp_merge_even comp_merge_even vss 15f
+cw_comp_merge_even_b comp_merge_even_b vss 15f
+cw_comp_read_odd comp_read_odd vss 15f
+cw_comp_read_odd_b comp_read_odd_b vss 15f
+cw_comp_read_even comp_read_even vss 15f
+cw_comp_read_even_b comp_read_even_b vss 15f
 cw_pwm_sense pwm_sense vss 15f
 cw_pwm_hold pwm_hold vss 15f
 cw_pwm_hold_b pwm_hold_b vss 15f

@@ -7,7 +7,8 @@ module silpend_ctrl #(
     parameter int OVERLOAD_FRAMES = 3,
     parameter int VALID_FRAMES = 8,
     parameter int CAPTURE_TIMEOUT_FRAMES = 256,
-    parameter int RAMP_FRAMES = 2
+    parameter int RAMP_FRAMES = 2,
+    parameter int HISTORY_FRAMES = 2
 ) (
     input  logic       clk,
     input  logic       en,
@@ -23,9 +24,26 @@ module silpend_ctrl #(
     output logic       trim_offset,
     output logic       sel_sensor,
     output logic       sel_reference,
-    output logic       comp_rst,
-    output logic       comp_dj,
-    output logic       comp_par,
+    output logic       comp_reset,
+    output logic       comp_reset_b,
+    output logic       comp_sense,
+    output logic       comp_sense_b,
+    output logic       comp_hold,
+    output logic       comp_hold_b,
+    output logic       comp_parity,
+    output logic       comp_parity_b,
+    output logic       comp_sample_odd,
+    output logic       comp_sample_odd_b,
+    output logic       comp_sample_even,
+    output logic       comp_sample_even_b,
+    output logic       comp_merge_odd,
+    output logic       comp_merge_odd_b,
+    output logic       comp_merge_even,
+    output logic       comp_merge_even_b,
+    output logic       comp_read_odd,
+    output logic       comp_read_odd_b,
+    output logic       comp_read_even,
+    output logic       comp_read_even_b,
     output logic       pwm_sense,
     output logic       pwm_hold,
     output logic       pwm_hold_b,
@@ -54,15 +72,17 @@ module silpend_ctrl #(
     logic [1:0] overloads;
     logic [3:0] quiet;
     logic       armed;
-    logic [1:0] ramp_frames;
+    logic [2:0] ramp_frames;
     logic       parity;
 
     wire [3:0] next_tick = tick + 4'd1;
     wire frame_end = tick == 4'd15;
     wire running = en_sync[1];
     wire searching = state == SEARCH;
-    // an actuator ramps its electrode, so the front end stays in reset and the d branch off
-    wire hold = ramp_frames != 2'd0;
+    // an actuator ramps its electrode, so the front end stays in reset and the d branch off; the d
+    // branch stays off for two more frames, until its history holds real samples again
+    wire hold = ramp_frames > 3'(HISTORY_FRAMES);
+    wire d_off = searching || ramp_frames != 3'd0;
 
     always_ff @(posedge clk or negedge en) begin
         if (!en) en_sync <= 2'b00;
@@ -102,18 +122,43 @@ module silpend_ctrl #(
     assign trim_offset = !trim_step;
 
     // compensator and pulse-width generator
-    logic w_comp_sense, w_dj, w_pwm_sense, w_hold, w_force, w_count;
+    logic w_reset, w_comp_sense, w_join, w_sample, w_merge, w_read;
+    logic w_pwm_sense, w_hold, w_force, w_count;
 
-    silpend_phase #(.RISE(7), .FALL(16)) comp_window (.clk, .reset_n(en), .running, .tick, .next_tick, .phase(w_comp_sense));
-    silpend_phase #(.RISE(12), .FALL(15)) dj_window (.clk, .reset_n(en), .running, .tick, .next_tick, .phase(w_dj));
+    silpend_phase #(.RISE(17), .FALL(7)) reset_window (.clk, .reset_n(en), .running, .tick, .next_tick, .phase(w_reset));
+    silpend_phase #(.RISE(8), .FALL(16)) comp_sense_window (.clk, .reset_n(en), .running, .tick, .next_tick, .phase(w_comp_sense));
+    silpend_phase #(.RISE(12), .FALL(17)) join_window (.clk, .reset_n(en), .running, .tick, .next_tick, .phase(w_join));
+    silpend_phase #(.RISE(1), .FALL(15)) sample_window (.clk, .reset_n(en), .running, .tick, .next_tick, .phase(w_sample));
+    silpend_phase #(.RISE(1), .FALL(6)) merge_window (.clk, .reset_n(en), .running, .tick, .next_tick, .phase(w_merge));
+    silpend_phase #(.RISE(12), .FALL(16)) read_window (.clk, .reset_n(en), .running, .tick, .next_tick, .phase(w_read));
     silpend_phase #(.RISE(8), .FALL(15)) pwm_sense_window (.clk, .reset_n(en), .running, .tick, .next_tick, .phase(w_pwm_sense));
     silpend_phase #(.RISE(15), .FALL(0)) hold_window (.clk, .reset_n(en), .running, .tick, .next_tick, .phase(w_hold));
     silpend_phase #(.RISE(16), .FALL(0)) force_window (.clk, .reset_n(en), .running, .tick, .next_tick, .phase(w_force));
     silpend_phase #(.RISE(8), .FALL(0)) count_window (.clk, .reset_n(en), .running, .tick, .next_tick, .phase(w_count));
 
-    assign comp_rst = !(active && w_comp_sense);
-    assign comp_dj = active && !searching && w_dj;
-    assign comp_par = parity;
+    // compensator: in reset for the ramp frames; the d branch joins sum at tick 6 (hold falls, a read
+    // phase rises) in frames with d on; the two history groups take turns by frame parity, and
+    // parity moves at the frame end, before the phases that it selects
+    assign comp_reset = !active || w_reset;
+    assign comp_reset_b = !comp_reset;
+    assign comp_sense = active && w_comp_sense;
+    assign comp_sense_b = !comp_sense;
+    assign comp_hold = !(active && !d_off && w_join);
+    assign comp_hold_b = !comp_hold;
+    assign comp_parity = parity;
+    assign comp_parity_b = !parity;
+    assign comp_sample_odd = parity && w_sample;
+    assign comp_sample_odd_b = !comp_sample_odd;
+    assign comp_sample_even = !parity && w_sample;
+    assign comp_sample_even_b = !comp_sample_even;
+    assign comp_merge_odd = parity && w_merge;
+    assign comp_merge_odd_b = !comp_merge_odd;
+    assign comp_merge_even = !parity && w_merge;
+    assign comp_merge_even_b = !comp_merge_even;
+    assign comp_read_odd = active && !d_off && parity && w_read;
+    assign comp_read_odd_b = !comp_read_odd;
+    assign comp_read_even = active && !d_off && !parity && w_read;
+    assign comp_read_even_b = !comp_read_even;
     // pulse-width generator: sense sets req and pre-discharges the ramp, hold samples at 7.5, force
     // lets the crossing end req, clear resets the ramp and ends req at full width; clear must rise no
     // later than hold falls, because the cell parts the plate from the ramp first
@@ -209,7 +254,7 @@ module silpend_ctrl #(
             quiet <= 4'd0;
             armed <= 1'b0;
             valid <= 1'b0;
-            ramp_frames <= 2'd0;
+            ramp_frames <= 3'd0;
             en_ref <= 1'b0;
             en_sensor <= 1'b0;
             cal_done <= 1'b0;
@@ -219,8 +264,8 @@ module silpend_ctrl #(
             en_ref <= next_en_ref;
             en_sensor <= next_en_sensor;
             cal_done <= next_state == RUN || next_state == RELEASE;
-            if (next_en_ref != en_ref || next_en_sensor != en_sensor) ramp_frames <= 2'(RAMP_FRAMES);
-            else if (hold) ramp_frames <= ramp_frames - 2'd1;
+            if (next_en_ref != en_ref || next_en_sensor != en_sensor) ramp_frames <= 3'(RAMP_FRAMES + HISTORY_FRAMES);
+            else if (ramp_frames != 3'd0) ramp_frames <= ramp_frames - 3'd1;
             code <= next_code;
             // the trim moves only at frame ends, where every plate is at rest
             trim <= bypass_sync[1] && next_state != SEARCH ? 6'd32 : next_code;
