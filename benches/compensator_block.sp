@@ -1,4 +1,5 @@
 compensator block: kp, kd, settling at 7.5 and supply current over ten frames
+* written by scripts/compensator_block.py; edit that script, not this deck
 .include ../cells/compensator.spice
 .param vdd=1.2 vact=3.3 rvcm=1k join=12
 .param tick=244.140625n frame={16*tick} ea=10m eb=30m
