@@ -17,40 +17,25 @@ module silpend_ctrl #(
     output logic       bias_en,
     output logic       ca_short,
     output logic       ca_sense,
-    output logic       ca_sense_b,
     output logic       ca_plate,
-    output logic       ca_plate_b,
     output logic [5:0] trim_plate,
     output logic       trim_offset,
     output logic       sel_sensor,
     output logic       sel_reference,
     output logic       comp_reset,
-    output logic       comp_reset_b,
     output logic       comp_sense,
-    output logic       comp_sense_b,
     output logic       comp_hold,
-    output logic       comp_hold_b,
     output logic       comp_parity,
-    output logic       comp_parity_b,
     output logic       comp_sample_odd,
-    output logic       comp_sample_odd_b,
     output logic       comp_sample_even,
-    output logic       comp_sample_even_b,
     output logic       comp_merge_odd,
-    output logic       comp_merge_odd_b,
     output logic       comp_merge_even,
-    output logic       comp_merge_even_b,
     output logic       comp_read_odd,
-    output logic       comp_read_odd_b,
     output logic       comp_read_even,
-    output logic       comp_read_even_b,
     output logic       pwm_sense,
     output logic       pwm_hold,
-    output logic       pwm_hold_b,
     output logic       pwm_force,
-    output logic       pwm_force_b,
     output logic       pwm_clear,
-    output logic       pwm_clear_b,
     output logic       en_sensor,
     output logic       en_ref,
     output logic       cal_done,
@@ -104,17 +89,15 @@ module silpend_ctrl #(
 
     silpend_phase #(.RISE(16), .FALL(7)) short_window (.clk, .reset_n(en), .running, .tick, .next_tick, .phase(w_short));
     silpend_phase #(.RISE(7), .FALL(16)) sense_window (.clk, .reset_n(en), .running, .tick, .next_tick, .phase(w_sense));
-    silpend_phase #(.RISE(17), .FALL(6)) plate_window (.clk, .reset_n(en), .running, .tick, .next_tick, .phase(w_plate));
+    silpend_phase #(.RISE(17), .FALL(7)) plate_window (.clk, .reset_n(en), .running, .tick, .next_tick, .phase(w_plate));
     silpend_phase #(.RISE(8), .FALL(17)) trim_window (.clk, .reset_n(en), .running, .tick, .next_tick, .phase(w_trim));
 
     // charge amplifier: reset while off and for the ramp frames; held states change at frame ends,
     // where short and plate are on and sense is off, so the gating cannot cut a phase
-    wire active = running && !hold;
+    wire active = running && state != OFF && !hold;
     assign ca_short = !active || w_short;
     assign ca_sense = active && w_sense;
-    assign ca_sense_b = !ca_sense;
     assign ca_plate = !active || w_plate;
-    assign ca_plate_b = !ca_plate;
 
     // trim plates step with the sense edge; code 32 steps the offset plate the other way
     wire trim_step = active && w_trim;
@@ -140,35 +123,22 @@ module silpend_ctrl #(
     // phase rises) in frames with d on; the two history groups take turns by frame parity, and
     // parity moves at the frame end, before the phases that it selects
     assign comp_reset = !active || w_reset;
-    assign comp_reset_b = !comp_reset;
     assign comp_sense = active && w_comp_sense;
-    assign comp_sense_b = !comp_sense;
     assign comp_hold = !(active && !d_off && w_join);
-    assign comp_hold_b = !comp_hold;
     assign comp_parity = parity;
-    assign comp_parity_b = !parity;
     assign comp_sample_odd = parity && w_sample;
-    assign comp_sample_odd_b = !comp_sample_odd;
     assign comp_sample_even = !parity && w_sample;
-    assign comp_sample_even_b = !comp_sample_even;
     assign comp_merge_odd = parity && w_merge;
-    assign comp_merge_odd_b = !comp_merge_odd;
     assign comp_merge_even = !parity && w_merge;
-    assign comp_merge_even_b = !comp_merge_even;
     assign comp_read_odd = active && !d_off && parity && w_read;
-    assign comp_read_odd_b = !comp_read_odd;
     assign comp_read_even = active && !d_off && !parity && w_read;
-    assign comp_read_even_b = !comp_read_even;
     // pulse-width generator: sense sets req and pre-discharges the ramp, hold samples at 7.5, force
     // lets the crossing end req, clear resets the ramp and ends req at full width; clear must rise no
     // later than hold falls, because the cell parts the plate from the ramp first
     assign pwm_sense = w_pwm_sense;
     assign pwm_hold = w_hold;
-    assign pwm_hold_b = !w_hold;
     assign pwm_force = w_force;
-    assign pwm_force_b = !w_force;
     assign pwm_clear = !w_count;
-    assign pwm_clear_b = w_count;
 
     // req comes through a hysteresis bridge and two flops: taken at tick 12.0 for the search,
     // at 8.5 and 15.5 for the full-width flags, each read one half tick or more later
