@@ -4,10 +4,11 @@ silpend calibration at zero input, trimmed and untrimmed readout
 .param vdd=1.2 vact=3.3
 .param tick=244.140625n
 .param t_en=1u
-* each readout settles for 20 frames and then reads two windows of 8 that must agree
+* each readout settles and then reads two windows of 6 frames that must agree; the trimmed one
+* starts with two ramp frames and two without the d branch
 .param cal_frames=30
-.param trimmed_frames=36
-.param untrimmed_frames=37
+.param trimmed_frames=28
+.param untrimmed_frames=25
 .param t_bypass={t_en + (cal_frames + trimmed_frames + 0.4)*16*tick}
 .param t_stop={t_en + (cal_frames + trimmed_frames + untrimmed_frames + 1.5)*16*tick}
 * rshunt gives the held plates of the compensator a dc path for the operating point

@@ -2,136 +2,225 @@ Design notes
 ============
 
 Each failure met while the blocks were designed and joined is kept here with its cause and its fix.
-All figures are from the schematic. Those of the block sections come from the block decks run
-while each cell was designed, which are not committed. Those of the whole-circuit section name the
-deck and corner that made them.
+All figures are from the schematic. A figure names the committed deck or make target that made it.
+Where the deck that showed a failure was not kept, the failure and its fix are described without
+figures.
 
 Charge amplifier
 ----------------
 
-* The output branches carried 16 uA instead of 140 uA. The tail-feed mirror ran 35% high, because
-  the output resistance of the lv NMOS is poor (gm/gds of 25 to 35). A cascoded tail feed with equal
-  finger widths fixed it.
-* The OTA gain was only 35 to 50 dB, because the folding sinks sit at 0.15 V of vds with gm/gds of 11
-  to 14. A small differential amplifier that holds the output fold node at the other one (gain
-  boost) raised it to 61 to 74 dB. A first booster, a follower into a common-source stage, set the
-  folding node too sensitively and was replaced.
-* The first stability deck held the dc point through 1 Gohm, and about 0.2 nA of gate leakage pulled
-  the output to 0.22 V. The deck now injects currents at the cell's ports and holds dc through an
-  inductor. Its phase margin reads 0.2 to 1.3 degrees below an exact loop cut made on a scratch copy.
+* The output branches carried far less than their design current. The tail-feed mirror ran high,
+  because the output resistance of the lv NMOS is poor. A cascoded tail feed with equal finger
+  widths fixed it.
+* The OTA gain was too low, because the folding sinks sit at about 0.15 V of vds. A small
+  differential amplifier that holds the output fold node at the other one (gain boost) raised it. A
+  first booster, a follower into a common-source stage, set the folding node too sensitively and was
+  replaced.
+* The first stability deck held the dc point through 1 Gohm, and gate leakage pulled the output
+  away from its sense level. benches/ca_stability.sp now injects currents at the cell's ports and
+  holds dc through an inductor.
 * A cascoded ib diode failed the operating point at ss, because the node had no path at start. A
-  plain diode with mirrors 17% wider replaced it.
+  plain diode with wider mirrors replaced it.
 * The ca_stability operating point failed at ss and -20 C with reltol 1e-4. The deck sets 1e-3.
+* The cell made its own non-overlapping reset and sense phases from one input. silpend_ctrl now
+  makes them (short, sense and plate, with complements), and one kit delay cell in the cell closes
+  the sense switch after the short has opened, so that Cf never sees both.
 
 Compensator
 -----------
 
-* The OTA gain was 48 dB and Kd came out 19% low, from the NMOS pair's gds. Cascodes biased from a
-  replica on the tail node gave about 65 dB.
-* The reset state had 2.8 degrees of phase margin at ss, because the series switch on the large Miller
-  capacitor is about 50 kohm at mid-rail there. A 40u/80u switch with a 1.2 kohm rppd nulling
-  resistor fixed it.
-* The output offset was 50 to 92 mV, from transmission gates with 2:1 p:n widths injecting onto held
-  nodes and from the Miller switch's kick landing in Cg. Equal widths and a late Miller switch cut it
-  to about 2 mV.
-* At ss the history path settled too slowly (D term 9% short). Wider Ca, readout and merge switches
-  fixed it.
+* The OTA gain was too low and Kd came out short, from the NMOS pair's gds. Cascodes biased from a
+  replica on the tail node fixed it.
+* The reset state had almost no phase margin at ss, because the series switch on the large Miller
+  capacitor is weak at mid-rail there. A wide switch with a rppd nulling resistor fixed it.
+* The output offset was tens of millivolts, from transmission gates with 2:1 p:n widths injecting
+  onto held nodes and from the Miller switch's kick landing in Cg. Equal widths and a late Miller
+  switch fixed it.
 * The held plates float at dc, so the operating point falls back to a transient one. rshunt = 1e10 in
-  the whole-circuit decks gives them a path (15 ms on the smallest plate).
+  the whole-circuit decks gives them a path.
+* 170 of the cell's 240 transistors made its phases. They now come from silpend_ctrl as ten phases
+  with complements, and the cell has 74 transistors and no gates. On the way:
+
+  * A parity switch in series with a timed switch left a node that let a held plate move on the
+    parity edge. Each history group now has its own bottom-plate sample phase.
+  * Read and merge paths made of series switch pairs set the D-on offset apart from the D-off one,
+    because the join switch injected into a freshly sampled plate. Each group now has its own read
+    and merge phases, so every held plate sees single switches.
+  * The kick-back cancel capacitor moved no net charge: shorting a charged capacitor onto the input
+    cannot cancel the D capacitor's draw. It was removed with its four switches.
+  * Floating the D capacitor's bottom plate from tick 5.5 to 6.0 took it off the summing node and
+    moved the output at zero input. hold now falls on the same edge as the read phases.
+  * The settled D-on dc gain came out 0.90. The D capacitor was trimmed to give 0.80
+    (benches/compensator_block.sp, kp_settled, tt).
+
+* Open: with the D branch on, the output is not settled at tick 7.5. The D capacitor's bottom plate
+  joins the input at tick 6 and draws about Cd e from the charge amplifier, whose recovery is not
+  complete 1.5 ticks later. benches/compensator_block.sp (input through 10 kohm) gives a settling
+  error of 11.6% of the step at tt and 14.2% at ss, and the sum of the three e coefficients at 7.5,
+  the compensator's dc gain, is 0.65 at tt and -0.31 at ss, where 0.80 is intended. A negative dc
+  gain turns the electrostatic feedback positive at dc, so the ss corner needs a fix before the
+  corners are closed: an earlier join, a stiffer input, or a D branch whose capacitor holds e(n-1).
+* Open: the history capacitors return signal charge through vcm. With the bias cell's 25 kohm vcm the
+  block deck's D-on gain collapses, so the deck uses 1 kohm (parameter rvcm). The whole-circuit decks
+  use the bias cell as drawn.
 
 Bias, pulse-width generator and actuator
 ----------------------------------------
 
-* Bias outputs floated to 0.87 to 0.99 V with en low, because both ends of each divider were
-  switched. The dividers now return to vss.
-* ib was 5% high at tt and 8% low at ss, from the vds difference between the copy and the diode. A
-  stacked-diode cascode and a wider PMOS diode bring it within 2.5%.
-* The ramp span was 0.457 V, from the mirrors' output resistance. Wide-swing cascodes fixed it; a
-  first try with cascode gates on vcm left the reference cascode in triode at ff.
+* Bias outputs floated with en low, because both ends of each divider were switched. The dividers
+  now return to vss.
+* ib was off at tt and ss, from the vds difference between the copy and the diode. A stacked-diode
+  cascode and a wider PMOS diode fixed it.
+* The ramp span followed the mirrors' output resistance. Wide-swing cascodes fixed it; a first try
+  with cascode gates on vcm left the reference cascode in triode at ff.
 * The comparator crossed early at ff, because its input went below vss and turned the off auto-zero
   switch partly on. A capacitive divider on the input and direct-coupled later stages fixed it.
-* The comparator was 50 ns late at ss with vcmd at vcm, from weak plate switches at mid-rail. The
-  switches were widened.
-* The actuator drew 4 uA from vdd with en low, because every req edge refilled the watchdog against
-  its clear device. The edge pulse is now gated by en.
+* The comparator was late at ss with vcmd at vcm, from weak plate switches at mid-rail. The switches
+  were widened.
+* pwmgen made its zero, track and ramp order with custom inverter chains and NOR gates. It now takes
+  its sample phase at tick 7.5 from silpend_ctrl, and two kit delay cells set the order inside that
+  half tick (benches/pwmgen_block.sp: the plate meets the ramp 0.70 ns after 7.5 at tt). On the way:
+
+  * vcm dipped 95 mV at tick 8, because outside force the charge cascode cut off with its drain near
+    vdd and closing the charge switch kicked vcm. A PMOS now sends the charge current to vss outside
+    force.
+  * The ramp centre sat 4.8 mV high at ss, because the reset switch in series with vcm's 25 kohm left
+    the ramp unsettled at tick 4. The switch was widened (3.1 mV at ss, pwmgen_block.sp).
+  * Driving the plate-to-ramp switch from force alone would have ended req at tick 8, while the
+    comparator still sits at its auto-zero point. The delayed copy of the sample phase connects the
+    plate, and series devices on clear open the ramp path first at tick 16.
+
+* The actuator stepped one electrode alone between 0 V and vact when it was enabled or disabled,
+  about 0.5 nC onto the mass and summing node. Its pull-ups now sit on a rail fed by a PMOS header
+  with a gate capacitor, so the rail ramps over about 4 us and ends fully on; bleed devices ramp the
+  electrode down when en falls (benches/actuator_block.sp: enable ramp 3.48 us, disable ramp
+  4.51 us at tt). On the way:
+
+  * A source-follower ramp lost about 1 V at the top. The PMOS header replaced it.
+  * At low rail levels the pull-up lagged the rail and lost that lag at each swap. A small NMOS
+    beside each pull-up lets the electrode follow the rail from 0 V.
+  * Before the ramp started, the gate capacitor dragged the floating rail below ground. A load that
+    is on only while the header is still off holds the rail at 0 V.
+  * At ss the first frame after the two ramp frames was still mid-ramp. A 1.5 pF step capacitor at
+    enable and more ramp current fixed it (edge 25.7 ns, skew 0.75 ns, actuator_block.sp at ss).
+
+* The idle actuator toggled its level shifter and pre-driver chains at every req edge. req is now
+  gated by en in kit cells, and the watchdog reuses the pre-driver nodes instead of a chain of slow
+  inverters (actuator_block.sp: no transitions in idle frames).
+* The hold decks' free sensor found an operating point at the gap, and ngspice stopped. They set
+  the displacement's node and clamp the mass for the first microsecond.
 
 Control logic
 -------------
 
 * The settle state lasted 17 frames. Its counter compared against SETTLE_FRAMES instead of one less.
 * cal_done rose at the swap frame, before the sensor was driven. It now rises with the run state.
+* The search decided on req at tick 11.5, because a falling-edge flop took req and the logic read it
+  at 12.0. req now passes a hysteresis bridge and two flops in silpend_ctrl: the first takes it at
+  12.0, the second a tick later. The full-width flags are taken at 8.5 and 15.5, because req is high
+  at tick 8 in every frame.
+* The trim followed cal_bypass through its synchroniser at any clock edge, so it could change while
+  the trim plates were stepped. It now moves only at frame ends.
+* Release restarted every 35 frames while the mass rang after an overload, because leaving release
+  kept the arming. Leaving release now clears it, as the swap does.
+* Every enable or disable of an actuator is followed by two ramp frames, in which the charge
+  amplifier and the compensator stay in reset and the trim plates stay still, and two more frames
+  with the D branch off, until its history holds real samples again.
+* The start-up deck's ammeter currents rang point to point with the plain trapezoidal rule. The deck
+  sets xmu 0.3 like the whole-circuit decks.
 
 Whole circuit
 -------------
 
-* The first whole-circuit frames cost about two minutes each at tt. ngspice's step ceiling was the
-  1 ns step of the .tran line, and the pulse clock set a breakpoint at every half tick. The bench
-  clock is now a 4.096 MHz sine, which sets no breakpoints (the logic sees its crossings through the
-  input bridge), and the decks use KLU with reltol 2e-3. On the first 3 us after enable at tt
-  (closedloop deck, devsim, one core) this, with vntol 1e-5 and abstol 1e-10 as well, took the run
-  from 116 s and 5312 time points to 55 s and 3490 points. The looser vntol and abstol were later
-  dropped (see the stops below).
-* The reference pair's sense edge kicked sum from +0.18 V to -0.65 V in every frame (closedloop deck
-  at tt, first frames after enable). The falling electrode of the actuator led the rising one by
-  2 to 3 ns, and the late one floated and was dragged below ground. The actuator now has one level
-  shifter for both electrodes, cross-coupled pre-driver chains and output switches with series rppd
-  that set matched 20 ns edges. On a block deck with the reference pair's coupling, the common
-  plate's excursion fell from -412 mV to -11/+7.5 mV at tt, and stays within 40 mV at ss and ff.
-* vcmi settled far too slowly (0.19 V seven frames after enable at tt), because the idle plate that
-  the select ties to it is about 310 pF and its divider was 41 kohm. It is now 20 kohm with 40 pF of
-  cap_cmim decoupling and settles within 11 frames at tt and 12 at ss on a block deck; the vcm divider
-  rose from 18 to 25 kohm to keep the bias cell within 150 uA at ff.
-* Whole-circuit runs stopped with "Timestep too small ... cause unrecorded" in the middle of a frame
-  at every corner (for example the calibration deck at tt at 39.45 us). Changing reltol, itl4, KLU
-  or the step ceiling did not move the stop. Three causes were found in turn, each on the shortest
-  deck that stopped:
+* The first whole-circuit frames cost about two minutes each at tt, with a pulse clock that set a
+  breakpoint at every half tick and a 1 ns step ceiling. The bench clock is a 4.096 MHz sine through
+  50 ohm, and the decks use KLU and reltol 2e-3.
+* The reference pair's sense edge kicked sum by several hundred millivolts in every frame, because
+  the actuator's falling electrode led the rising one and the late one was dragged below ground. The
+  actuator has one level shifter for both electrodes, cross-coupled pre-driver chains and output
+  switches with series rppd that set matched edges.
+* vcmi settled too slowly, because the idle plate that the select ties to it is about 310 pF. Its
+  divider is 20 kohm with 40 pF of cap_cmim decoupling (benches/startup.sp: vcmi within 1% of its
+  final value 28.5 us after en at tt, 31.6 us at ss and -20 C, 25.6 us at ff and 85 C).
+* The noise deck first held the floating sum node through 1 Tohm, which gate leakage overcame. It now
+  uses 100 Mohm with noisy=0, whose corner lies far below the double sampler's pass band.
+* The expanded netlist was checked once (noise deck at tt, show on one charge-amplifier input device
+  of 360 um in 36 fingers): the kit's subcircuit computes junction areas and perimeters.
 
-  * The logic's input bridge on req saw req cross while the pwmgen comparator regenerated. req is
-    asynchronous to the clock, so it now passes a kit flop (sg13g2_dfrbpq_1) clocked on the falling
-    clock edge, and the logic reads the flop at the next rising edge. With the bridge taken off req,
-    the calibration deck at tt ran past its former stop at 39.45 us (a 42 us run).
-  * With bridge input delays of 1 ps or 100 ps a clock event could land on the step that detected
-    it while the comparator regenerated (closed-loop deck at ss, stop at 2.87 us). The bridges now
-    have 1 ns delays.
-  * The trapezoidal rule rang point to point on small internal nodes of the standard cells and
-    switches (about +/-2 mV alternating every step), until a clock edge stalled the step (calibration
-    deck, mismatch seed 2, stop at 1.77 us). Gear stalled earlier on the ss closed-loop deck
-    (1.28 us). The decks now use the trapezoidal rule with xmu 0.3, which ran both decks through.
-  * With xmu 0.3 the runs still stopped where the regenerating flop of req or the comparator met
-    a clock edge (closed-loop deck at tt, 10.32 us), as long as vntol was 1e-5 and abstol 1e-10. With
-    ngspice's default vntol and abstol (reltol 2e-3 kept) the same deck ran past 16 us.
-  * Open: with these settings the whole-circuit decks still stop before cal_done at every corner
-    and on every mismatch seed (closed loop at tt at 27.3 us, calibration at tt at 18.2 us; the
-    full list is in signoff/pending). Two hand runs with reltol 1e-3 in place of 2e-3 went past
-    such stops: the ss calibration deck past 11.3 us to the 14 us end of the run, and the tt
-    closed-loop deck past 27.3 us to the 34 us end. Whole calibration runs with reltol 1e-3 then
-    stopped later but still stopped (tt at 28.9 us, ss at 27.4 us), so tolerances alone do not cure
-    it. Every stop seen so far falls where a regenerating node (the pwmgen comparator or the req
-    flop) switches at a logic event.
-  * A 2 ns step ceiling was set on the way and kept, so that no step spans the comparator's
-    regeneration.
-* The noise deck first held the floating sum node through 1 Tohm, which gate leakage overcame: the
-  charge amplifier's output sat at 2.5 mV and the electrode gain read 0.03 instead of about 11. It
-  now uses 100 Mohm with noisy=0, whose corner lies far below the double sampler's pass band.
-* The expanded netlist was checked once (noise deck at tt, show on two devices): the kit's
-  subcircuit computes junction areas, for example as 71.4 um2, ad 68.4 um2, ps 394 um and pd 374 um
-  on one charge-amplifier input device of 360 um in 36 fingers.
+The simulator stop
+~~~~~~~~~~~~~~~~~~
 
-Frame cost and the CI budget
-----------------------------
+The whole-circuit decks stopped with "Timestep too small ... cause unrecorded" in the first frames
+after enable, at every corner. Bridge delays, a falling-edge flop on req, damping of the trapezoidal
+rule (xmu 0.3) and ngspice's default vntol and abstol each moved the stops, but none removed them.
+The cause is ngspice's charge tolerance: with chgtol at its default of 1e-14 C the step control
+ignores the charge of a gate node, a 10 ns step can leave a gate at mid-rail, and the next Newton
+iteration diverges into NaN, which every smaller retry inherits. The decks now set chgtol 1e-17 with
+a 10 ns step ceiling.
 
-The cost of a whole-circuit frame was measured at tt with the closed-loop deck run by hand
-(scripts/devsim.py, one ngspice thread a run). With the sine clock, KLU, reltol 2e-3, a 2 ns step
-ceiling and the matched actuator, 43 us after enable (11 frames) took 283 s while three other such
-runs shared the 8-core machine, or about 26 s a frame. Earlier settings gave 21 s a frame with a
-10 ns ceiling, where the runs later stopped (see above). The plan's figure was 6 s a frame.
+Runs with these settings that ran through, all at tt on the calibration deck: the first landing's
+netlist to 20.5 us, and the changed netlist in each of the steps below to 17 us (timing windows) and
+to 41 us (with the first landing's compensator and pwmgen). The runs of the whole decks to their
+ends are listed under "Frame cost and the CI budget". A run that ends is one trajectory; only every
+deck ending at every corner and seed shows the cure.
 
-The locked rows ask for three closed-loop runs of 119 frames and thirteen calibration runs (three
-corners and ten mismatch seeds) of 52.5 frames, about 1040 frames or 7.5 core-hours at 26 s a frame.
-That is about 56 minutes of whole-circuit runs on 8 cores, with the longest single run (a closed
-loop) near 52 minutes, and about 3.7 hours on 2 cores, which is beyond the 120 minutes that CI has.
-The calibration readout was shortened from 24 and 24 frames to 12 and 10 frames before this count.
-The CI run at the end (.ci/run on a clean clone, 8 cores) took 1377 s, short only because every
-whole-circuit run stopped early.
-The next levers are the compensator's own phase logic (about 170 of its 240 transistors make phases
-that silpend_ctrl could make) and the number of standard-cell buffers.
+Gates and phases
+~~~~~~~~~~~~~~~~
+
+With chgtol at 1e-17 every gate transition in the analog netlist must be resolved, so the frame's
+cost follows the gate transitions. Phases, non-overlap and delays moved into silpend_ctrl, which makes
+every phase on a half-tick grid from both clock edges; each phase reaches its switches through one
+kit buffer (two where a transmission gate needs both polarities).
+
+The table counts mid-rail crossings with the crossings tool of the tool notes on a rawfile of one
+frame in the settle state, and time points and seconds a frame between 13.0 and 16.9 us of the
+calibration deck at tt, one ngspice thread, with three to five other runs sharing the 8-core machine
+(scripts/devsim.py with a stop and two rusage reports; the timing target is make timed).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12
+
+   * - Netlist
+     - crossings a frame
+     - time points a frame
+     - iterations a point
+     - seconds a frame
+   * - First landing (whole run to 20.5 us, start-up included)
+     - 961
+     - 5,700
+     - 3.3
+     - 160
+   * - Charge amplifier, trim and select phases from the logic, clock and req through kit buffers
+     - 841
+     - 4,812
+     - 3.3
+     - 126
+   * - and pwmgen from one phase at 7.5, no kit buffer on the clock pin
+     -
+     - 3,217
+     - 3.1
+     - 76
+   * - and the ramped, quiet actuator
+     -
+     - 3,081
+     - 3.0
+     - 73
+   * - and the compensator without gates
+     - 587
+     - 2,192
+     - 3.0
+     - 39
+
+* The kit buffer on the clock pin, which the architecture places between the pin and the logic's
+  bridge, cost about 40 time points at each of the 32 clock edges of a frame. A stand-alone deck of
+  the sine clock, the buffer and one dummy adc_bridge took 5,862 time points in 10 us with chgtol
+  1e-17 and 1,832 with the default chgtol, against 1,049 for the sine clock into the bridge with no
+  buffer. The bridge now reads the clock pin itself, with a 20 fF pin load, and the pwm pin's buffer
+  serves as the logic's buffered copy of req. In the whole circuit this took idle half ticks from
+  about 50 time points to 12, the floor that the 10 ns ceiling sets.
+* In the changed netlist the idle half ticks cost 12 points each and the eight half ticks at which
+  phases move cost 90 to 310 points each, with steps of 5 to 10 ps while the bridge edges, buffers
+  and switches move.
+* trtol 14 and itl4 40 did not change the time points; a 1 ns bridge edge took 8% off; reltol 3e-3
+  and 5e-3 took 12% and 28% off. The decks keep reltol 2e-3, because the offsets are read to 0.02% FS.

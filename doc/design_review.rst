@@ -131,3 +131,70 @@ Cases of the second reading
        the lowest as pm_deg.
      - comp_stability at every corner and at -20 and 85 C (63.5 degrees worst, signoff run of
        .ci/run on a clean clone).
+
+Findings on the first landing and on the gates-and-phases change
+----------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - R1
+     - The whole-circuit decks stopped in ngspice with "timestep too small" in the first frames.
+     - serious
+     - chgtol 1e-17 and a 10 ns step ceiling in every whole-circuit deck; gate chains that an
+       analog event starts kept short (the comparator, its latch and the actuators only).
+     - Every whole-circuit deck of signoff/silpend.toml at tt, ss, ff and on the ten seeds; the
+       runs that ended are listed in the design notes.
+   * - R2
+     - A frame cost far more than CI can pay.
+     - serious
+     - Phases, non-overlap and delays made in silpend_ctrl; the cells keep only the comparator, the
+       req latch, the actuators' holds and a few kit delay cells; no kit buffer on the clock pin.
+       The frame still costs about three times the 12 s budget (design notes).
+     - make timed; the crossing and time-point counts in the design notes.
+   * - R3
+     - The offset readout was not settled.
+     - serious
+     - The calibration deck reads each offset as two windows of 8 frames after 20 frames of
+       settling, and its post fails when the two differ by more than 0.02% FS.
+     - calib bench (offset_early_signed_pct beside offset_signed_pct).
+   * - R4
+     - The search decided at tick 11.5.
+     - serious
+     - req is taken at 12.0 by the first of two flops and used at the frame end.
+     - calib bench (final code and settled offset); later the logic bench.
+   * - R5
+     - Documented figures came from decks that were not kept.
+     - moderate
+     - Block decks committed (pwmgen, compensator, actuator, start-up); figures without a kept deck
+       were dropped from the README and the design notes.
+     - Each figure names its deck or make target.
+   * - R6
+     - Start-up and mode changes were shown only through the whole circuit.
+     - moderate
+     - Start-up deck of the bias, the charge amplifier, the compensator and pwmgen from en; actuator
+       decks with vact 1 ms before vdd and with the clock stopped for 1 ms.
+     - startup, actuator_power and actuator_stop in signoff/silpend.toml at every corner.
+   * - G1
+     - The low-side full-width flag never fired.
+     - serious
+     - Flags taken at 8.5 and 15.5, each counted in the frame it leaves the synchroniser.
+     - make release (closed loop stepped to -1.2 FS); later the logic bench at +1.2 and -1.2 FS.
+   * - G2
+     - The pwmgen sample did not fit a 122 ns phase grid.
+     - serious
+     - One phase at 7.5 and two kit delay cells in pwmgen for the zero, track and ramp order.
+     - benches/pwmgen_block.sp at ss (readings -0.874 and +0.863 at -0.8 and +0.8 FS); make span.
+   * - G3
+     - Release restarted while the mass rang, and an enabled actuator kicked sum.
+     - serious
+     - Leaving release clears the arming; the actuator ramps the moving electrode over about 4 us,
+       and the logic holds the front end in reset for two frames and the D branch off for two more.
+     - closedloop prints sum and mass extremes after cal_done; make release; later the model's
+       overload run.

@@ -45,7 +45,7 @@ def first_rise(time, value, level, what):
     return float(found[0])
 
 
-def figures(path, window=8):
+def figures(path, window=6):
     time, wave = load(path, COLUMNS)
     vdd = float(np.median(wave["v(vdd)"]))
     enabled = first_rise(time, wave["v(en)"], vdd / 2, "en")

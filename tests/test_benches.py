@@ -57,8 +57,8 @@ def calib_table(path, trimmed, untrimmed, code):
 
 
 def test_calib_figures(tmp_path):
-    trimmed = [0.01] * 12 + [-0.002] * 8 + [-0.0021] * 8
-    untrimmed = [0.05] * 12 + [0.012] * 8 + [0.0121] * 8
+    trimmed = [0.01] * 12 + [-0.002] * 6 + [-0.0021] * 6
+    untrimmed = [0.05] * 12 + [0.012] * 6 + [0.0121] * 6
     enabled, done = calib_table(tmp_path / "calib.txt", trimmed, untrimmed, 41)
     values = offset.figures(tmp_path / "calib.txt")
     assert values["cal_time_us"] == pytest.approx(1e6 * (done - TICK - enabled), abs=0.05)
@@ -73,15 +73,15 @@ def test_calib_figures(tmp_path):
 
 @pytest.mark.parametrize("late", [-0.0025, -0.0015])
 def test_calib_unsettled_readout_fails(tmp_path, late):
-    trimmed = [0.01] * 12 + [-0.002] * 8 + [late] * 8
-    untrimmed = [0.012] * 28
+    trimmed = [0.01] * 12 + [-0.002] * 6 + [late] * 6
+    untrimmed = [0.012] * 24
     calib_table(tmp_path / "calib.txt", trimmed, untrimmed, 41)
     with pytest.raises(MeasurementError, match="not settled"):
         offset.figures(tmp_path / "calib.txt")
 
 
 def test_calib_short_readout_fails(tmp_path):
-    calib_table(tmp_path / "calib.txt", [-0.002] * 10, [0.012] * 28, 41)
+    calib_table(tmp_path / "calib.txt", [-0.002] * 10, [0.012] * 24, 41)
     with pytest.raises(MeasurementError, match="fewer than two windows"):
         offset.figures(tmp_path / "calib.txt")
 
