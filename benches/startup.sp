@@ -8,7 +8,8 @@ silpend start-up of the bias and the self-biased blocks from enable
 .include ../sensor/sensor.spice
 .param vdd=1.2 vact=3.3
 .param t_en=1u
-.options klu method=trap reltol=1e-3 chgtol=1e-17
+* xmu 0.3 damps the trapezoidal rule, which rang point to point on the ammeter currents
+.options klu method=trap xmu=0.3 reltol=1e-3 chgtol=1e-17
 
 * supplies, one ammeter a block
 vsupply vdd_src 0 {vdd}
