@@ -206,11 +206,11 @@ calibration deck at tt, one ngspice thread, with three to five other runs sharin
      - 3,081
      - 3.0
      - 73
-   * - and the compensator without gates
-     - 587
-     - 2,192
-     - 3.0
-     - 39
+   * - and the compensator without gates, complements from kit inverters, 1 ns bridge edges
+     - 439
+     - 2,517
+     - 2.9
+     - 41
 
 * The kit buffer on the clock pin, which the architecture places between the pin and the logic's
   bridge, cost about 40 time points at each of the 32 clock edges of a frame. A stand-alone deck of
@@ -219,8 +219,70 @@ calibration deck at tt, one ngspice thread, with three to five other runs sharin
   buffer. The bridge now reads the clock pin itself, with a 20 fF pin load, and the pwm pin's buffer
   serves as the logic's buffered copy of req. In the whole circuit this took idle half ticks from
   about 50 time points to 12, the floor that the 10 ns ceiling sets.
-* In the changed netlist the idle half ticks cost 12 points each and the eight half ticks at which
-  phases move cost 90 to 310 points each, with steps of 5 to 10 ps while the bridge edges, buffers
-  and switches move.
-* trtol 14 and itl4 40 did not change the time points; a 1 ns bridge edge took 8% off; reltol 3e-3
-  and 5e-3 took 12% and 28% off. The decks keep reltol 2e-3, because the offsets are read to 0.02% FS.
+* In the changed netlist the idle half ticks cost 12 points each, the eight half ticks at which
+  phases move cost 90 to 300 points each, with steps of 5 to 10 ps while the bridge edges, buffers
+  and switches move, and the comparator crossing with the actuator's swap costs about 310.
+* With 46 logic outputs the phases came out wrong: ngspice's verilator shim copied bits 0 to 13 of
+  the output vector into bits 32 to 45, so the bias enable, the charge amplifier's phases and the
+  trim plates followed compensator phases (a deck of the logic alone with 46 dac bridges showed it).
+  The logic now has 31 outputs, and each complement comes from a kit inverter on its phase buffer.
+  Every whole-circuit run made with the 46-bit logic was discarded.
+* On that netlist trtol 14 and itl4 40 did not change the time points, a 1 ns bridge edge took 8%
+  off, and reltol 3e-3 and 5e-3 took 12% and 28% off.
+
+Frame cost and the CI budget
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The frame costs about 42 s on one core at tt in the settle state (2,517 time points, 2.9 iterations
+a point, 5.6 ms an iteration; calibration deck, 13.0 to 16.9 us, devsim with two rusage reports,
+five other runs sharing the 8-core machine), and 54.4 s in the run state (make timed: 10 frames of
+the closed-loop deck after the ramp frames, 2,638 time points of which 604 rejected, 2.93 iterations
+a point, 86% of the time in device loading, load average 1.1 to 2.1 on the 8-core machine). The plan's budget is 12 s, so R2 is not met. The time
+goes to the eight half ticks at which phases move (about 1,350 points), the comparator crossing with
+the actuator's swap (about 310), the floor of 12 points in each idle half tick that the 10 ns
+ceiling sets (about 290), and rejected points (about 550). The levers left are fewer half ticks with
+events (the compensator's sample and merge edges at 0.5 and 3.0 could join others with kit delay
+cells inside the cell) and fewer devices a Newton iteration (the phase buffers and inverters are
+about a third of the netlist's transistors). A looser reltol was tried: 5e-3 took 28% of the points
+off, but the closed-loop deck then stopped with "timestep too small" at 4.47 us, so the decks keep
+2e-3.
+
+At 42 s a frame the closed-loop deck (120 frames) takes about 85 minutes and the calibration deck
+(84.5 frames) about 60 minutes on one core. The lock asks for three closed-loop runs and thirteen
+calibration runs, about 1,460 frames or 17 core-hours: about 130 minutes on 8 cores and 8.5 hours on
+2, beyond CI's 120 minutes on either. signoff/silpend.toml therefore limits each closed-loop run to
+105 minutes and each calibration run to a few minutes, which signoff's patience of 3 triples, so
+that CI ends within its time; the calibration rows stay in signoff/pending until the frame is
+cheaper. The CI run at the end (.ci/run on a clean clone, 8 cores, calibration limit 20 minutes, so
+60 minutes a run) took about 102 minutes, 6,027 s of them in the spec check, bounded by the
+closed-loop run at tt. The limit is now 10 minutes (30 a run), which takes about 390 core-minutes of
+calibration runs off; on 2 cores the same CI would need about 4.5 hours.
+
+Calibration at tt by hand
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The calibration deck ran to its end at tt once, by hand (scripts/devsim.py, reltol 2e-3, 36 and 37
+readout frames, 409 us in 4,785 s on one core with up to eight other runs on the machine, 2,563 time
+points and 2.9 iterations a point a frame). cal_done rose 117.7 us after en (limit 200 us), and the
+search ended at code 24. After the swap the first D-on frame read full width, and the loop took
+about 15 frames to settle. From then on the per-frame reading moved by 1.3% FS rms from frame to
+frame at zero input (2.1% FS without trim), so two windows of 6 or 8 frames did not agree within
+0.02% FS and the post reported the readout as not settled. The means of the last 20 frames were
++0.09% FS with trim and -0.25% FS without. The frame-to-frame spread is open: its likely source is
+the compensator's D branch, which is not settled at tick 7.5 and so weakens the damping of the
+loop's fast mode.
+
+Runs in CI
+~~~~~~~~~~
+
+The CI run on a clean clone ran every whole-circuit deck with these settings. The closed-loop deck
+at tt ran to its end: a mean reading of 47.31% FS over the last 40 frames and 2.47 mW, but the
+per-frame reading spread over 128% FS in those frames, valid was low at the end, the mass drifted
+from -16 nm at release to -62 nm in 100 frames, and sum and the mass went down to -0.24 and -0.25 V.
+The loop therefore does not yet hold the mass quietly; the compensator's D branch (above) is the
+first suspect. ngspice stopped the
+closed-loop deck at ss at 38.2 us and at ff at 2.31 us, and the calibration deck at ss at 8.35 us.
+The ff stop names the node vcmi, during start-up, where the idle sensor actuator holds its
+electrodes near 0 V through its bleed devices while vcmi rises; a run of the same deck by hand
+stopped at the same time. The other calibration runs (tt, ff and the ten seeds) ran without a stop
+until CI's 20-minute limit. So R1 is cured at tt only.

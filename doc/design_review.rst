@@ -120,10 +120,13 @@ Cases of the second reading
      - Listed in signoff/pending (drawn_core).
    * - 3
      - Starting or stopping an actuator moves one electrode alone and kicks the mass node.
-     - still open
-     - Not simulated yet. The whole-circuit runs stop before the swap frame, and no ramped start
-       of the single electrode is built.
-     - Listed in signoff/pending (state_change_kick).
+     - partly fixed
+     - The actuator ramps the moving electrode over about 4 us, and the logic holds the charge
+       amplifier and the compensator in reset for the two ramp frames and the D branch off for two
+       more. In the CI run at tt the closed-loop deck printed sum between -0.24 and 0.33 V and the
+       mass between -0.25 and 0.33 V after cal_done, below vss, so the check is not met yet.
+     - closedloop bench (sum_min_v, mass_min_v); make release; listed in signoff/pending
+       (state_change_kick).
    * - 4
      - Compensator stability was checked only in its easiest feedback state.
      - fixed

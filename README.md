@@ -23,34 +23,48 @@ own offset, holds it and connects the sensor.
          |                                 chargeamp --vx--> compensator --vcmd--> pwmgen
          |                                                                           |
          +---------------------------------- req <-----------------------------------+
-   clk, en, cal_bypass --> silpend_ctrl (SystemVerilog) --> phases, sel, enables, trim, cal_done, valid
+   clk, en, cal_bypass, pwm --> silpend_ctrl (SystemVerilog) --> every phase, select, enables,
+                                                                 trim plates, cal_done, valid
    iref --> bias --> block currents, vcmi, vcmr, vcm
 ```
 
+silpend_ctrl makes every switch phase on a half-tick grid from both clock edges, and each phase
+reaches its switches through one kit buffer (and a kit inverter where a transmission gate needs the
+complement). The analog cells keep only the gates that an analog event times (the comparator and its
+req latch) or that must act without the logic (the actuators' 0 V holds and watchdog).
+
 ## Results
 
-All figures below come from the schematic (no layout is drawn yet). Those of the rows come from
-`signoff run signoff/silpend.toml` on a clean clone (the run that `make test` makes); the limits are
-the specification's.
+All figures come from the schematic (no layout is drawn yet); the limits are the specification's.
+Rows marked CI come from `signoff run signoff/silpend.toml` in .ci/run on a clean clone (commit
+264e5a4); the others name the deck or run that made them.
 
-| Row | Limit | Figure | Where | Run |
+| Row | Limit | Figure | Where | Source and run |
 |---|---|---|---|---|
-| Trim DAC step at 3.0 V actuation | at most 0.8% FS | 0.0453 to 0.0460% FS | tt, ss, ff | trim bench |
-| Charge-amplifier OTA phase margin, switched load | at least 55 deg | 83.3 to 92.4 deg | every corner at -20 and 85 C | ca_stability bench |
-| Compensator OTA phase margin, lowest of reset, P and P+D | at least 55 deg | 63.5 to 79.7 deg | every corner at -20 and 85 C | comp_stability bench |
-| Dynamic range in 200 Hz (estimate from .noise with sampled folding, Brownian noise excluded) | at least 86 dB | 111.5 to 124.0 dB | every corner at -20 and 85 C | noise bench |
-| Closed-loop reading at half full scale | 47 to 51% (tt), 45 to 52% | not measured | | closedloop bench: ngspice stops before cal_done |
-| Power from vdd and vact (the bench's 10 uA reference current is not counted) | at most 3.6 mW | not measured | | closedloop bench: ngspice stops before cal_done |
-| Calibration time, offset after trim, offset before trim | 200 us, 0.5% FS | not measured | | calib bench: ngspice stops before cal_done |
+| Closed-loop reading at half full scale | 47 to 51% FS at tt | 47.31% FS, met (mean of the last 40 of 100 frames; see below) | tt | CI |
+| Closed-loop reading at every corner | 45 to 52% FS | tt 47.31%; not measured at ss and ff, where ngspice stops the deck at 38.2 us and 2.31 us | tt, ss, ff | CI |
+| Power from vdd and vact (the bench's 10 uA reference current is not counted) | at most 3.6 mW | 2.47 mW | tt | CI |
+| Calibration time | at most 200 us | 117.7 us; not measured in CI | tt | calibration deck by hand |
+| Offset after trim | at most 0.5% FS | not settled: mean of the last 20 frames +0.09% FS, with 1.3% FS rms from frame to frame | tt | calibration deck by hand |
+| Offset before trim (printed) | | mean of the last 20 frames -0.25% FS, 2.1% FS rms from frame to frame | tt | calibration deck by hand |
+| Start-up of bias and self-biased blocks | at most 62.5 us | 25.2 to 32.1 us | every corner at -20 and 85 C | `signoff sim ... startup` at each corner |
+| Trim DAC step at 3.0 V actuation | at most 0.8% FS | 0.0453 to 0.0460% FS | tt, ss, ff | CI |
+| Charge-amplifier OTA phase margin, switched load | at least 55 deg | 83.3 to 92.4 deg | every corner at -20 and 85 C | CI |
+| Compensator OTA phase margin, lowest of its states | at least 55 deg | 63.4 to 79.7 deg | every corner at -20 and 85 C | CI |
+| Dynamic range in 200 Hz (estimate from .noise with sampled folding, Brownian noise excluded) | at least 86 dB | 111.5 to 124.0 dB | every corner at -20 and 85 C | CI |
 | Overshoot, settling, nonlinearity, model agreement | | not built | | the real-number model is not built yet |
 
-Block figures measured while the cells were designed (block decks run by hand at tt and not
-committed, schematic):
-charge-amplifier input gm 5.75 mS and 1.01 mA; compensator Kp 0.80 and Kd 16.0, 133 uA including
-its 10 uA bias; ramp span 0.400 V and comparator delay 15 ns; actuator edges 21 ns into 155 pF with
-0.09 ns of skew and 267 uA from vact at 256 kHz; bias 128 uA including the three 10 uA outputs.
-The whole-circuit decks do not run to the end yet: ngspice stops them with "timestep too small"
-in the first frames after enable. The design notes record what was found and tried.
+The closed-loop row is met on its mean only. Over the last 40 frames of the CI run the per-frame
+reading spread over 128% FS, valid was low at the end, and the mass drifted from -16 nm at release to
+-62 nm in 100 frames, so the loop does not yet hold the mass quietly at balance. The compensator's
+D branch is the likely cause: it is not settled at tick 7.5, and its history capacitors return
+signal charge through the bias cell's 25 kohm vcm (design notes, "Compensator").
+
+A whole-circuit frame costs about 42 s on one ngspice thread at tt in the settle state and 54 s in
+the run state (make timed; design notes, "Gates and phases"), against the 12 s that the plan set.
+The closed-loop deck therefore takes about 100 minutes a run, and CI stops each calibration run
+after 30 minutes so that all runs fit its time; the calibration rows stay open in signoff/pending
+until the frame is cheaper.
 
 ## Use
 
@@ -58,11 +72,20 @@ Two commands do all the work on a machine that has the tools below:
 
 | Command | What it does |
 |---|---|
-| `make typical` | builds the sensor model, the logic library and the gm/ID tables, then runs the calibration bench and the closed-loop bench at the typical corner and prints their figures |
+| `make typical` | builds the sensor model, the logic library and the gm/ID tables, then runs the calibration bench and the closed-loop bench at the typical corner and prints their figures (about 2.5 hours on one core) |
 | `make test` | builds everything from source, runs the Python tests, runs `signoff run` on each configuration in signoff/, and prints the open items |
 
-`make timed`, `make polarity` and `make capture` repeat the recorded whole-circuit runs named in the
-results. `make corners`, `make core` and `make sweep` are not built yet and say so.
+Recorded whole-circuit runs at one corner (CORNER=tt by default), each printing its figures:
+
+| Target | Run |
+|---|---|
+| `make timed` | frame cost of the closed-loop deck over 10 frames of the run state, with ngspice's counters |
+| `make polarity` | zero input, mass released 20 nm off centre: the displacement must decay |
+| `make capture` | 1 g, mass released at its sag: time from cal_done to valid |
+| `make release` | half full scale, then -1.2 FS: valid must fall and release must run; sum and mass extremes |
+| `make span` | closed-loop readings at -0.8 and +0.8 FS |
+
+`make corners`, `make core` and `make sweep` are not built yet and say so.
 
 ## Tools
 
@@ -82,18 +105,20 @@ results. `make corners`, `make core` and `make sweep` are not built yet and say 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top level silpend.spice |
-| rtl/ | silpend_ctrl and its d_cosim wrapper |
+| rtl/ | silpend_ctrl, its phase windows and its d_cosim wrapper |
 | sensor/ | the Verilog-A bench sensor |
-| benches/ | ngspice decks |
+| benches/ | ngspice decks: the signoff benches and the block decks |
 | silpend/ | measurement code |
-| scripts/ | the gm/ID table generator and the hand-run deck helper |
+| scripts/ | the gm/ID table generator, the hand-run deck helper, the frame timer and the compensator deck's generator |
 | signoff/ | the configuration, the locked limits and the open items (signoff/pending) |
 | doc/ | design review and design notes |
 
 ## Open items
 
 Every row, part and planted fault that is not met or not built yet is listed with its reason in
-signoff/pending, which `make test` prints. The main ones are the real-number loop model (and with it
-the overshoot, settling, nonlinearity and model-agreement rows), the logic bench and its OpenROAD
-flow, the corner and mismatch sweeps as make targets, the drawn charge amplifier and trim DAC, and
-the planted faults.
+signoff/pending, which `make test` prints. The main ones are the frame cost (and with it the
+calibration rows in CI), the real-number loop model (and with it the overshoot, settling,
+nonlinearity and model-agreement rows), the logic bench and its OpenROAD flow, the corner and
+mismatch sweeps as make targets, the drawn charge amplifier and trim DAC, and the planted faults.
+The compensator's D branch is not settled at tick 7.5 with the input's real impedance, which at ss
+turns its dc gain negative on the block deck (design notes).
