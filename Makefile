@@ -23,9 +23,14 @@ build/cosim/silpend_ctrl_cosim.so: rtl/silpend_ctrl_cosim.v rtl/silpend_ctrl.sv 
 build/gmid/sg13_lv_nmos.txt: scripts/gmid.py
 	python3 scripts/gmid.py --out build/gmid
 
+# by hand, without CI's time limits: each run takes one to two hours on one core
 typical: build
-	signoff sim signoff/silpend.toml calib --corner $(CORNER)
-	signoff sim signoff/silpend.toml closedloop --corner $(CORNER)
+	@status=0; \
+	python3 scripts/devsim.py benches/calib.sp $(RUNS)/calib $(CORNER) || status=1; \
+	SIGNOFF_DIR=$(RUNS)/calib python3 -m silpend.offset || status=1; \
+	python3 scripts/devsim.py benches/closedloop.sp $(RUNS)/closedloop $(CORNER) || status=1; \
+	SIGNOFF_DIR=$(RUNS)/closedloop python3 -m silpend.closedloop || status=1; \
+	exit $$status
 
 pytest:
 	python3 -m pytest -q tests

@@ -45,12 +45,16 @@ def first_rise(time, value, level, what):
     return float(found[0])
 
 
-def figures(path, window=6):
+def figures(path, window=6, found=None):
+    """Every figure of the run; found, if given, collects each figure as soon as it is known, so that
+    a caller can report them when a later one cannot be measured."""
+    values = {} if found is None else found
     time, wave = load(path, COLUMNS)
     vdd = float(np.median(wave["v(vdd)"]))
     enabled = first_rise(time, wave["v(en)"], vdd / 2, "en")
     done = first_rise(time, wave["v(cal_done)"], vdd / 2, "cal_done")
     bypass = first_rise(time, wave["v(bypass)"], vdd / 2, "cal_bypass")
+    values["cal_time_us"] = 1e6 * (done - enabled)
     start = frame_start(time, wave["v(pwm)"], vdd, done)
     trimmed_frames = int((bypass - start) // FRAME)
     trimmed = frame_readings(time, wave["v(pwm)"], vdd, start, trimmed_frames)
@@ -59,19 +63,7 @@ def figures(path, window=6):
     untrimmed = frame_readings(time, wave["v(pwm)"], vdd, later, int((time[-1] - later) // FRAME))
     # the plates carry the code from tick 4 to 8.5 of a frame
     sensing = start + (trimmed_frames - 1) * FRAME + 6 * FRAME / 16
-    trimmed_early, trimmed_late = settled_windows(trimmed, window, "trimmed readout")
-    untrimmed_early, untrimmed_late = settled_windows(untrimmed, window, "untrimmed readout")
-    values = {
-        "cal_time_us": 1e6 * (done - enabled),
-        "offset_pct": abs(trimmed_late),
-        "offset_untrimmed_pct": abs(untrimmed_late),
-        "offset_signed_pct": trimmed_late,
-        "offset_early_signed_pct": trimmed_early,
-        "offset_untrimmed_signed_pct": untrimmed_late,
-        "offset_untrimmed_early_signed_pct": untrimmed_early,
-        "trimmed_spread_pct": 100 * float(np.ptp(trimmed[-window:])),
-        "code": trim_code([np.interp(sensing, time, wave[bit]) for bit in BITS], vdd),
-    }
+    values["code"] = trim_code([np.interp(sensing, time, wave[bit]) for bit in BITS], vdd)
     settle = enabled + 16 * FRAME
     for name in REFERENCES:
         label = name[7:-1]
@@ -79,16 +71,35 @@ def figures(path, window=6):
         values[f"{label}_frame16_v"] = at_16
         values[f"{label}_final_v"] = final
         values[f"{label}_frame16_error_mv"] = 1e3 * (at_16 - final)
+    values["trimmed_mean_last_20_pct"] = 100 * float(np.mean(trimmed[-20:]))
+    values["trimmed_rms_last_20_pct"] = 100 * float(np.std(trimmed[-20:]))
+    values["untrimmed_mean_last_20_pct"] = 100 * float(np.mean(untrimmed[-20:]))
+    values["untrimmed_rms_last_20_pct"] = 100 * float(np.std(untrimmed[-20:]))
+    trimmed_early, trimmed_late = settled_windows(trimmed, window, "trimmed readout")
+    untrimmed_early, untrimmed_late = settled_windows(untrimmed, window, "untrimmed readout")
+    values.update({
+        "offset_pct": abs(trimmed_late),
+        "offset_untrimmed_pct": abs(untrimmed_late),
+        "offset_signed_pct": trimmed_late,
+        "offset_early_signed_pct": trimmed_early,
+        "offset_untrimmed_signed_pct": untrimmed_late,
+        "offset_untrimmed_early_signed_pct": untrimmed_early,
+        "trimmed_spread_pct": 100 * float(np.ptp(trimmed[-window:])),
+    })
     return values
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    found = {}
     try:
-        values = figures(folder / "calib.txt")
+        figures(folder / "calib.txt", found=found)
     except MeasurementError as error:
+        # what was measured before the failure is shown, and the run still fails
+        for name, value in found.items():
+            print(f"{name} = {value:.6g}")
         sys.exit(f"calib: {error}")
-    for name, value in values.items():
+    for name, value in found.items():
         print(f"{name} = {value:.6g}")
 
 

@@ -75,9 +75,13 @@ def test_calib_figures(tmp_path):
 def test_calib_unsettled_readout_fails(tmp_path, late):
     trimmed = [0.01] * 12 + [-0.002] * 6 + [late] * 6
     untrimmed = [0.012] * 24
-    calib_table(tmp_path / "calib.txt", trimmed, untrimmed, 41)
+    enabled, done = calib_table(tmp_path / "calib.txt", trimmed, untrimmed, 41)
+    found = {}
     with pytest.raises(MeasurementError, match="not settled"):
-        offset.figures(tmp_path / "calib.txt")
+        offset.figures(tmp_path / "calib.txt", found=found)
+    assert found["cal_time_us"] == pytest.approx(1e6 * (done - TICK - enabled), abs=0.05)
+    assert found["code"] == 41
+    assert "offset_pct" not in found
 
 
 def test_calib_short_readout_fails(tmp_path):
