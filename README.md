@@ -72,7 +72,7 @@ Two commands do all the work on a machine that has the tools below:
 
 | Command | What it does |
 |---|---|
-| `make typical` | builds the sensor model, the logic library and the gm/ID tables, then runs the calibration bench and the closed-loop bench at the typical corner and prints their figures (about 2.5 hours on one core) |
+| `make typical` | builds the sensor model, the logic library and the gm/ID tables, then runs the calibration deck and the closed-loop deck at the typical corner by hand, without CI's time limits, and prints their figures (about 3 hours on one core) |
 | `make test` | builds everything from source, runs the Python tests, runs `signoff run` on each configuration in signoff/, and prints the open items |
 
 Recorded whole-circuit runs at one corner (CORNER=tt by default), each printing its figures:
