@@ -62,7 +62,8 @@ Compensator
   corners are closed: an earlier join, a stiffer input, or a D branch whose capacitor holds e(n-1).
 * Open: the history capacitors return signal charge through vcm. With the bias cell's 25 kohm vcm the
   block deck's D-on gain collapses, so the deck uses 1 kohm (parameter rvcm). The whole-circuit decks
-  use the bias cell as drawn.
+  use the bias cell as drawn; in the calibration run at tt by hand vcm sat 25.8 mV above its
+  frame-16 value at the instant cal_bypass rose (calib post, vcm_frame16_error_mv).
 
 Bias, pulse-width generator and actuator
 ----------------------------------------
