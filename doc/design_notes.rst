@@ -60,10 +60,15 @@ Compensator
   the compensator's dc gain, is 0.65 at tt and -0.31 at ss, where 0.80 is intended. A negative dc
   gain turns the electrostatic feedback positive at dc, so the ss corner needs a fix before the
   corners are closed: an earlier join, a stiffer input, or a D branch whose capacitor holds e(n-1).
-* Open: the history capacitors return signal charge through vcm. With the bias cell's 25 kohm vcm the
-  block deck's D-on gain collapses, so the deck uses 1 kohm (parameter rvcm). The whole-circuit decks
-  use the bias cell as drawn; in the calibration run at tt by hand vcm sat 25.8 mV above its
-  frame-16 value at the instant cal_bypass rose (calib post, vcm_frame16_error_mv).
+* The history capacitors return signal charge through vcm. With the bias cell's 25 kohm vcm the
+  block deck's D-on gain collapses, so the deck uses 1 kohm (parameter rvcm). In the whole circuit
+  vcm sat 25.8 mV above its frame-16 value at the instant cal_bypass rose (calibration run at tt by
+  hand, vcm_frame16_error_mv), and the closed-loop reading at tt jumped by tens of % FS from frame to
+  frame (CI run, below). The bias cell now decouples vcm with 40 pF of cap_cmim. A closed-loop run at
+  tt by hand with it (scripts/devsim.py, run_frames=30) read 53.1 to 46.0% FS in frames 12 to 29 after
+  release, alternating by about 2.5% FS, and held the mass at -25.4 nm, where the same frames of the
+  CI run without it read 13.7 to 70.2% FS and the mass drifted. The 100-frame deck has not been run
+  with the change in this session.
 
 Bias, pulse-width generator and actuator
 ----------------------------------------
