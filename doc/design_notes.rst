@@ -64,11 +64,12 @@ Compensator
   block deck's D-on gain collapses, so the deck uses 1 kohm (parameter rvcm). In the whole circuit
   vcm sat 25.8 mV above its frame-16 value at the instant cal_bypass rose (calibration run at tt by
   hand, vcm_frame16_error_mv), and the closed-loop reading at tt jumped by tens of % FS from frame to
-  frame (CI run, below). The bias cell now decouples vcm with 40 pF of cap_cmim. A closed-loop run at
-  tt by hand with it (scripts/devsim.py, run_frames=30) read 53.1 to 46.0% FS in frames 12 to 29 after
-  release, alternating by about 2.5% FS, and held the mass at -25.4 nm, where the same frames of the
-  CI run without it read 13.7 to 70.2% FS and the mass drifted. The 100-frame deck has not been run
-  with the change in this session.
+  frame (CI run, below). Open: a closed-loop run at tt by hand on a scratch copy of the cells with
+  40 pF of cap_cmim from vcm to vss in the bias cell (scripts/devsim.py, run_frames=30) read 53.1 to
+  46.0% FS in frames 12 to 29 after release, alternating by about 2.5% FS, and held the mass at
+  -25.4 nm, where the same frames of the CI run without it read 13.7 to 70.2% FS and the mass
+  drifted. The decoupling is not in the cell yet, because the 100-frame deck and the corners could
+  not be run with it before the end of this work; it is the next repair.
 
 Bias, pulse-width generator and actuator
 ----------------------------------------
