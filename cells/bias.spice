@@ -26,17 +26,10 @@ xvcmr_top vcmr_hi enb vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 ; about 60 ohm, 0.
 xvcmr_upper vcmr_hi vcmr vss rppd w=1u l=33.6u ; shorter by the switch
 xvcmr_lower vcmr vss vss rppd w=1u l=34u
 
-* vcm, 25k thevenin
+* vcm, 25k thevenin, settles the ramp reset charge within six of the eight reset ticks
 xvcm_top vcm_hi enb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
 xvcm_upper vcm_hi vcm vss rppd w=0.5u l=94u ; shorter by the switch
 xvcm_lower vcm vss vss rppd w=0.5u l=94.3u
-* decoupling, 40 pf: the compensator's history plates return signal charge through vcm, which
-* moved it by tens of millivolts within a frame and broke the d term; tau 1 us with the divider
-xvcm_cap1 vcm vss cap_cmim w=73u l=73u
-xvcm_cap2 vcm vss cap_cmim w=73u l=73u
-xvcm_cap3 vcm vss cap_cmim w=73u l=73u
-xvcm_cap4 vcm vss cap_cmim w=73u l=73u
-xvcm_cap5 vcm vss cap_cmim w=73u l=73u
 
 * vcmi, a quarter of vdd from four equal units, 20k thevenin
 * with the idle plate (up to 310 pf) and the decoupling, tau is about 7 us
