@@ -279,6 +279,14 @@ frame at zero input (2.1% FS without trim), so two windows of 6 or 8 frames did 
 the compensator's D branch, which is not settled at tick 7.5 and so weakens the damping of the
 loop's fast mode.
 
+Polarity at tt
+~~~~~~~~~~~~~~
+
+make polarity (closed-loop deck at zero input, mass released 20 nm off centre, 49 frames) ran to its
+end: the displacement was 20.0 nm at release, 14.8 nm 10 frames later, 9.7 nm after 20 and 5.5 nm
+after 30. The loop's sign is right. The return is slow, which fits the weak loop of the CI run
+below.
+
 Runs in CI
 ~~~~~~~~~~
 

@@ -25,8 +25,9 @@ Findings on the plan
        non-inverting compensator (summing node on the amplifier's + input), rising ramp, and the
        search keeps a trial bit when req is high at tick 12.
      - Closed-loop transistor run with the mass released 20 nm off centre at zero input
-       (make polarity). Not completed yet: the whole-circuit runs stop in ngspice before the
-       release; listed in signoff/pending.
+       (make polarity, tt): 20.0 nm at release, 14.8 nm after 10 frames, 9.7 nm after 20 and
+       5.5 nm after 30. The sign is right; the return is slower than the run's criterion of half
+       within 10 frames, which stays listed in signoff/pending.
    * - 2
      - A first-difference PD gave 14, 17 and 22% overshoot at ss, tt and ff.
      - serious
