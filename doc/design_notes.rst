@@ -166,9 +166,10 @@ iteration diverges into NaN, which every smaller retry inherits. The decks now s
 a 10 ns step ceiling.
 
 Runs with these settings that ran through, all at tt on the calibration deck: the first landing's
-netlist to 20.5 us, and the changed netlist in each of the steps below to 17 us (timing windows) and
-to 41 us (with the first landing's compensator and pwmgen). The runs of the whole decks to their
-ends are listed under "Frame cost and the CI budget". A run that ends is one trajectory; only every
+netlist to 20.5 us, and the changed netlist in each of the steps below to 17 us (timing windows).
+A run with the first landing's compensator, pwmgen and actuator stopped at 27.5 us, on that
+actuator's enable node. The runs of the whole decks to their ends are listed in the sections that
+follow. A run that ends is one trajectory; only every
 deck ending at every corner and seed shows the cure.
 
 Gates and phases
@@ -220,10 +221,9 @@ calibration deck at tt, one ngspice thread, with three to five other runs sharin
      - 41
 
 * The kit buffer on the clock pin, which the architecture places between the pin and the logic's
-  bridge, cost about 40 time points at each of the 32 clock edges of a frame. A stand-alone deck of
-  the sine clock, the buffer and one dummy adc_bridge took 5,862 time points in 10 us with chgtol
-  1e-17 and 1,832 with the default chgtol, against 1,049 for the sine clock into the bridge with no
-  buffer. The bridge now reads the clock pin itself, with a 20 fF pin load, and the pwm pin's buffer
+  bridge, cost about 40 time points at each of the 32 clock edges of a frame; small decks of the
+  clock, the buffer and a bridge, which were not kept, showed that the buffer's transition and not
+  the bridge set the cost once chgtol is 1e-17. The bridge now reads the clock pin itself, with a 20 fF pin load, and the pwm pin's buffer
   serves as the logic's buffered copy of req. In the whole circuit this took idle half ticks from
   about 50 time points to 12, the floor that the 10 ns ceiling sets.
 * In the changed netlist the idle half ticks cost 12 points each, the eight half ticks at which
@@ -254,8 +254,9 @@ about a third of the netlist's transistors). A looser reltol was tried: 5e-3 too
 off, but the closed-loop deck then stopped with "timestep too small" at 4.47 us, so the decks keep
 2e-3.
 
-At 42 s a frame the closed-loop deck (120 frames) takes about 85 minutes and the calibration deck
-(84.5 frames) about 60 minutes on one core. The lock asks for three closed-loop runs and thirteen
+At 42 to 54 s a frame the closed-loop deck (120 frames) takes about 85 to 110 minutes and the
+calibration deck (84.5 frames) about 60 to 75 minutes on one core; the CI run's closed loop at tt
+took about 100 minutes. The lock asks for three closed-loop runs and thirteen
 calibration runs, about 1,460 frames or 17 core-hours: about 130 minutes on 8 cores and 8.5 hours on
 2, beyond CI's 120 minutes on either. signoff/silpend.toml therefore limits each closed-loop run to
 105 minutes and each calibration run to a few minutes, which signoff's patience of 3 triples, so

@@ -160,13 +160,15 @@ Findings on the first landing and on the gates-and-phases change
      - serious
      - Phases, non-overlap and delays made in silpend_ctrl; the cells keep only the comparator, the
        req latch, the actuators' holds and a few kit delay cells; no kit buffer on the clock pin.
-       The frame still costs about three times the 12 s budget (design notes).
+       The frame still costs 42 to 54 s, three and a half to four and a half times the 12 s budget (design notes, make timed).
      - make timed; the crossing and time-point counts in the design notes.
    * - R3
      - The offset readout was not settled.
      - serious
-     - The calibration deck reads each offset as two windows of 8 frames after 20 frames of
-       settling, and its post fails when the two differ by more than 0.02% FS.
+     - The calibration deck reads each offset as two windows of 6 frames at the end of a 28-frame
+       (trimmed) and a 25-frame (untrimmed) readout, and its post fails when the two differ by more
+       than 0.02% FS. At tt by hand the readout did not settle, from a 1.3% FS rms frame-to-frame
+       spread (design notes).
      - calib bench (offset_early_signed_pct beside offset_signed_pct).
    * - R4
      - The search decided at tick 11.5.
