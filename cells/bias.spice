@@ -30,6 +30,13 @@ xvcmr_lower vcmr vss vss rppd w=1u l=34u
 xvcm_top vcm_hi enb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
 xvcm_upper vcm_hi vcm vss rppd w=0.5u l=94u ; shorter by the switch
 xvcm_lower vcm vss vss rppd w=0.5u l=94.3u
+* decoupling, 40 pf: the compensator's input plates take
+* charge from vcm each frame; the cap absorbs it, 1 us to recover
+xvcm_cap1 vcm vss cap_cmim w=73u l=73u
+xvcm_cap2 vcm vss cap_cmim w=73u l=73u
+xvcm_cap3 vcm vss cap_cmim w=73u l=73u
+xvcm_cap4 vcm vss cap_cmim w=73u l=73u
+xvcm_cap5 vcm vss cap_cmim w=73u l=73u
 
 * vcmi, a quarter of vdd from four equal units, 20k thevenin
 * with the idle plate (up to 310 pf) and the decoupling, tau is about 7 us
