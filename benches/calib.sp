@@ -33,9 +33,10 @@ ren en_src en 1k
 vbypass bypass_src 0 pwl(0 0 {t_bypass} 0 {t_bypass+5n} {vdd})
 rbypass bypass_src bypass 1k
 
-* free sensor at zero input
+* sensor at zero input, at rest until just before enable, then free;
+* a free mass can leave gmin stepping at the singular end of its gap
 vacc acc 0 0
-vclamp clamp 0 0
+vclamp clamp 0 pwl(0 1 {t_en/2} 1 {t_en/2+50n} 0)
 vxset xset 0 0
 
 xdut vdd 0 vact iref clk en bypass e1 e2 mass pwm cal_done valid silpend
