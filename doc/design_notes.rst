@@ -64,12 +64,14 @@ Compensator
   block deck's D-on gain collapses, so the deck uses 1 kohm (parameter rvcm). In the whole circuit
   vcm sat 25.8 mV above its frame-16 value at the instant cal_bypass rose (calibration run at tt by
   hand, vcm_frame16_error_mv), and the closed-loop reading at tt jumped by tens of % FS from frame to
-  frame (CI run, below). Open: a closed-loop run at tt by hand on a scratch copy of the cells with
-  40 pF of cap_cmim from vcm to vss in the bias cell (scripts/devsim.py, run_frames=30) read 53.1 to
-  46.0% FS in frames 12 to 29 after release, alternating by about 2.5% FS, and held the mass at
-  -25.4 nm, where the same frames of the CI run without it read 13.7 to 70.2% FS and the mass
-  drifted. The decoupling is not in the cell yet, because the 100-frame deck and the corners could
-  not be run with it before the end of this work; it is the next repair.
+  frame (CI run, below). The bias cell now holds vcm with 40 pF of cap_cmim to vss, which takes the
+  plates' charge and gives it back within about 1 us (25 kohm). The closed-loop deck at tt by hand
+  with it (scripts/devsim.py, 100 run frames) read 48.89% FS on the mean of the last 40 frames, held
+  the mass at -25.4 nm from frame 20 to frame 100 with valid high from frame 17 to the end, and drew
+  2.47 mW; without it the CI run's mass drifted from -16 to -62 nm and its readings spread over
+  128% FS. The per-frame reading still alternates from frame to frame, between 43.0 and 55.7% FS
+  over the last 40 frames (a spread of 12.7% FS), which the D branch's settling error is the first
+  suspect for.
 
 Bias, pulse-width generator and actuator
 ----------------------------------------
@@ -284,9 +286,27 @@ Polarity at tt
 ~~~~~~~~~~~~~~
 
 make polarity (closed-loop deck at zero input, mass released 20 nm off centre, 49 frames) ran to its
-end: the displacement was 20.0 nm at release, 14.8 nm 10 frames later, 9.7 nm after 20 and 5.5 nm
-after 30. The loop's sign is right. The return is slow, which fits the weak loop of the CI run
-below.
+end before the vcm decoupling: the displacement was 20.0 nm at release, 14.8 nm 10 frames later,
+9.7 nm after 20 and 5.5 nm after 30. With the decoupling (same deck by hand, scripts/devsim.py) it
+was 19.7 nm 3 frames after release, 10.94 nm after 10 frames, 3.01 nm after 20, and it crossed zero
+at frame 24 and stood at -2.7 nm at frame 30, the end of the run. The loop's sign is right. The run's
+own criterion, half the release within 10 frames, is missed by 0.9 nm: in the first two frames the
+front end is held in reset and in the next two the D branch is off, so the loop acts from frame 4.
+
+State changes
+~~~~~~~~~~~~~
+
+Across an actuator's enable the mass and sum still leave the core rails. In the polarity run above,
+2.9 us after cal_done, the mass went down to -0.26 V and sum to -0.24 V for about 10 ns, and 2 us
+later to -0.09 and -0.08 V; the closed-loop deck at tt shows the same two events (sum_min_v,
+mass_min_v). A rerun of the polarity deck to 82 us that saved the electrode and control nodes (a
+scratch control block, not committed) shows the cause: while the sensor actuator's rail is still
+ramping (e1 at 1.97 V), a fall of req drops e1 through its NMOS in about 10 ns, while e2 rises only
+as fast as the ramping header can feed it and first dips to -0.25 V through the mass. The uneven
+swap moves the mass by about 0.55 V in 3 ns, faster than the charge amplifier's OTA can hold sum in
+its reset. No other excursion below -0.05 V appears after cal_done in either run. A repair keeps the
+two edges equal during the ramp, for example by holding req still until the rail is up, at the cost
+of one-sided force for those frames, or by a rail that stays stiff at each swap; none is built yet.
 
 Runs in CI
 ~~~~~~~~~~

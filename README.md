@@ -54,12 +54,12 @@ Rows marked CI come from `signoff run signoff/silpend.toml` in .ci/run on a clea
 | Dynamic range in 200 Hz (estimate from .noise with sampled folding, Brownian noise excluded) | at least 86 dB | 111.5 to 124.0 dB | every corner at -20 and 85 C | CI |
 | Overshoot, settling, nonlinearity, model agreement | | not built | | the real-number model is not built yet |
 
-The closed-loop row is met on its mean only. Over the last 40 frames of the CI run the per-frame
-reading spread over 128% FS, valid was low at the end, and the mass drifted from -16 nm at release to
--62 nm in 100 frames, because the compensator's history capacitors move the 25 kohm vcm within each
-frame. A 30-frame run by hand on a scratch copy with 40 pF on vcm read 46.0 to 53.1% FS in frames
-12 to 29 and held the mass at -25.4 nm (design notes, "Compensator"); that decoupling is the next
-repair. The compensator's D branch is also not settled at tick 7.5.
+With 40 pF of cap_cmim on vcm in the bias cell, the closed-loop deck at tt by hand
+(scripts/devsim.py, 100 run frames) read 48.89% FS on the mean of the last 40 frames, held the mass
+at -25.4 nm from frame 20 on and kept valid high from frame 17 to the end. The per-frame reading
+still alternates between 43.0 and 55.7% FS over those frames, and across the actuator's enable the
+mass and sum dip to -0.26 and -0.24 V for about 10 ns (design notes, "State changes"). The
+compensator's D branch is not settled at tick 7.5.
 
 A whole-circuit frame costs about 42 s on one ngspice thread at tt in the settle state and 54 s in
 the run state (make timed; design notes, "Gates and phases"), against the 12 s that the plan set.
