@@ -271,16 +271,26 @@ calibration runs off; on 2 cores the same CI would need about 4.5 hours.
 Calibration at tt by hand
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The calibration deck ran to its end at tt once, by hand (scripts/devsim.py, reltol 2e-3, 36 and 37
-readout frames, 409 us in 4,785 s on one core with up to eight other runs on the machine, 2,563 time
-points and 2.9 iterations a point a frame). cal_done rose 117.7 us after en (limit 200 us), and the
-search ended at code 24. After the swap the first D-on frame read full width, and the loop took
-about 15 frames to settle. From then on the per-frame reading moved by 1.3% FS rms from frame to
-frame at zero input (2.1% FS without trim), so two windows of 6 or 8 frames did not agree within
-0.02% FS and the post reported the readout as not settled. The means of the last 20 frames were
-+0.09% FS with trim and -0.25% FS without. The frame-to-frame spread is open: its likely source is
-the compensator's D branch, which is not settled at tick 7.5 and so weakens the damping of the
-loop's fast mode.
+The calibration deck ran to its end at tt once before the vcm decoupling, by hand
+(scripts/devsim.py, reltol 2e-3, 36 and 37 readout frames, 409 us in 4,785 s on one core with up to
+eight other runs on the machine, 2,563 time points and 2.9 iterations a point a frame). cal_done
+rose 117.7 us after en (limit 200 us), and the search ended at code 24. After the swap the first
+D-on frame read full width, and the loop took about 15 frames to settle. From then on the per-frame
+reading moved by 1.3% FS rms from frame to frame at zero input (2.1% FS without trim), so two
+windows of 6 or 8 frames did not agree within 0.02% FS and the post reported the readout as not
+settled. The means of the last 20 frames were +0.09% FS with trim and -0.25% FS without.
+
+With the decoupling the same deck (28 and 25 readout frames) first ran with the sensor free from the
+start: gmin stepping left the mass at the end of its gap (xo -10 um), vcmi, which holds the idle
+mass, fell to -0.35 V, and the search ended at code 7 with both readouts at full width. The deck now
+holds the mass at rest until half a microsecond before en, as the actuator decks do. Run again by
+hand (409 us in 65 minutes, with the CI run and up to three other runs sharing the 8-core machine):
+cal_done 117.7 us after en, code 21, vcmi within 0.01 mV of its final value at frame 16 and vcm
+within 13.3 mV. After the swap the trimmed readout took about 16 frames to settle and then moved by
+2.5% FS rms from frame to frame; its last two 6-frame windows read +0.47 and -0.43% FS (their mean
++0.02% FS), and the untrimmed ones +0.80 and +0.22% FS. So the readout is still not settled by the
+0.02% rule: the frame-to-frame spread, whose likely source is the compensator's D branch (not
+settled at tick 7.5), is larger than the rule allows for windows of 6 frames.
 
 Polarity at tt
 ~~~~~~~~~~~~~~

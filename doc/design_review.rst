@@ -25,9 +25,9 @@ Findings on the plan
        non-inverting compensator (summing node on the amplifier's + input), rising ramp, and the
        search keeps a trial bit when req is high at tick 12.
      - Closed-loop transistor run with the mass released 20 nm off centre at zero input
-       (make polarity, tt): 20.0 nm at release, 14.8 nm after 10 frames, 9.7 nm after 20 and
-       5.5 nm after 30. The sign is right; the return is slower than the run's criterion of half
-       within 10 frames, which stays listed in signoff/pending.
+       (make polarity's deck at tt by hand, with vcm decoupled): 20.0 nm at release, 10.94 nm
+       after 10 frames and 3.01 nm after 20. The sign is right; the return misses the run's
+       criterion of half within 10 frames by 0.9 nm, which stays listed in signoff/pending.
    * - 2
      - A first-difference PD gave 14, 17 and 22% overshoot at ss, tt and ff.
      - serious
@@ -124,8 +124,10 @@ Cases of the second reading
      - partly fixed
      - The actuator ramps the moving electrode over about 4 us, and the logic holds the charge
        amplifier and the compensator in reset for the two ramp frames and the D branch off for two
-       more. In the CI run at tt the closed-loop deck printed sum between -0.24 and 0.33 V and the
-       mass between -0.25 and 0.33 V after cal_done, below vss, so the check is not met yet.
+       more. While the rail still ramps, a swap drops one electrode faster than the weak header
+       lifts the other: the closed-loop deck at tt by hand printed sum down to -0.24 V and the
+       mass down to -0.26 V for about 10 ns after cal_done, below vss, so the check is not met
+       yet (design notes, "State changes").
      - closedloop bench (sum_min_v, mass_min_v); make release; listed in signoff/pending
        (state_change_kick).
    * - 4
@@ -167,7 +169,7 @@ Findings on the first landing and on the gates-and-phases change
      - serious
      - The calibration deck reads each offset as two windows of 6 frames at the end of a 28-frame
        (trimmed) and a 25-frame (untrimmed) readout, and its post fails when the two differ by more
-       than 0.02% FS. At tt by hand the readout did not settle, from a 1.3% FS rms frame-to-frame
+       than 0.02% FS. At tt by hand the readout did not settle, from a 2.5% FS rms frame-to-frame
        spread (design notes).
      - calib bench (offset_early_signed_pct beside offset_signed_pct).
    * - R4

@@ -44,10 +44,10 @@ Rows marked CI come from `signoff run signoff/silpend.toml` in .ci/run on a clea
 | Closed-loop reading at half full scale | 47 to 51% FS at tt | 47.31% FS, met (mean of the last 40 of 100 frames; see below) | tt | CI |
 | Closed-loop reading at every corner | 45 to 52% FS | tt 47.31%; not measured at ss and ff, where ngspice stops the deck at 38.2 us and 2.31 us | tt, ss, ff | CI |
 | Power from vdd and vact (the bench's 10 uA reference current is not counted) | at most 3.6 mW | 2.47 mW | tt | CI |
-| Calibration time | at most 200 us | 117.7 us; not measured in CI | tt | calibration deck by hand |
-| Offset after trim | at most 0.5% FS | not settled: mean of the last 20 frames +0.09% FS, with 1.3% FS rms from frame to frame | tt | calibration deck by hand |
-| Offset before trim (printed) | | mean of the last 20 frames -0.25% FS, 2.1% FS rms from frame to frame | tt | calibration deck by hand |
-| Start-up of bias and self-biased blocks | at most 62.5 us | 25.2 to 32.1 us | every corner at -20 and 85 C | `signoff sim ... startup` at each corner |
+| Calibration time | at most 200 us | 117.7 us (code 21); not measured in CI | tt | calibration deck by hand |
+| Offset after trim | at most 0.5% FS | not settled: last two 6-frame windows +0.47 and -0.43% FS, 2.5% FS rms from frame to frame | tt | calibration deck by hand |
+| Offset before trim (printed) | | not settled: last two 6-frame windows +0.80 and +0.22% FS | tt | calibration deck by hand |
+| Start-up of bias and self-biased blocks | at most 62.5 us | 25.2 to 32.1 us | every corner at -20 and 85 C | `signoff sim signoff/silpend.toml startup --corner` tt, ss and ff |
 | Trim DAC step at 3.0 V actuation | at most 0.8% FS | 0.0453 to 0.0460% FS | tt, ss, ff | CI |
 | Charge-amplifier OTA phase margin, switched load | at least 55 deg | 83.3 to 92.4 deg | every corner at -20 and 85 C | CI |
 | Compensator OTA phase margin, lowest of its states | at least 55 deg | 63.4 to 79.7 deg | every corner at -20 and 85 C | CI |
