@@ -193,7 +193,8 @@ Findings on the first landing and on the gates-and-phases change
      - The low-side full-width flag never fired.
      - serious
      - Flags taken at 8.5 and 15.5, each counted in the frame it leaves the synchroniser.
-     - make release (closed loop stepped to -1.2 FS); later the logic bench at +1.2 and -1.2 FS.
+     - make release's deck at tt by hand (closed loop stepped to -1.2 FS): valid fell 20.1 us
+       after the step; later the logic bench at +1.2 and -1.2 FS.
    * - G2
      - The pwmgen sample did not fit a 122 ns phase grid.
      - serious
