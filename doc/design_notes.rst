@@ -256,6 +256,12 @@ about a third of the netlist's transistors). A looser reltol was tried: 5e-3 too
 off, but the closed-loop deck then stopped with "timestep too small" at 4.47 us, so the decks keep
 2e-3.
 
+With vcm decoupled, make timed's run by hand gave 2,560 time points a frame, 578 of them rejected,
+and 2.93 iterations a point, about as before; its 66.7 s a frame came with a load of 11 on the 8
+cores (the CI run beside it), so that time is not comparable. The closed-loop deck at tt by hand
+took 75 minutes for its 120 frames (37.7 s a frame on average over the settle and run states), with
+three to four other runs on the machine.
+
 At 42 to 54 s a frame the closed-loop deck (120 frames) takes about 85 to 110 minutes and the
 calibration deck (84.5 frames) about 60 to 75 minutes on one core; the CI run's closed loop at tt
 took about 100 minutes. The lock asks for three closed-loop runs and thirteen
