@@ -339,14 +339,20 @@ at the end of release, with the cause above.
 Runs in CI
 ~~~~~~~~~~
 
-The CI run on a clean clone ran every whole-circuit deck with these settings. The closed-loop deck
-at tt ran to its end: a mean reading of 47.31% FS over the last 40 frames and 2.47 mW, but the
-per-frame reading spread over 128% FS in those frames, valid was low at the end, the mass drifted
-from -16 nm at release to -62 nm in 100 frames, and sum and the mass went down to -0.24 and -0.25 V.
-The loop therefore does not yet hold the mass quietly; the compensator's D branch (above) is the
-first suspect. ngspice stopped the
-closed-loop deck at ss at 38.2 us and at ff at 2.31 us, and the calibration deck at ss at 8.35 us.
-The ff stop names the node vcmi, during start-up, where the idle sensor actuator holds its
-electrodes near 0 V through its bleed devices while vcmi rises; a run of the same deck by hand
-stopped at the same time. The other calibration runs (tt, ff and the ten seeds) ran without a stop
-until CI's 20-minute limit. So R1 is cured at tt only.
+The CI run of the first landing's repairs (commit 264e5a4, before the vcm decoupling) ran the
+closed-loop deck at tt to its end: a mean reading of 47.31% FS over the last 40 frames and 2.47 mW,
+but the per-frame reading spread over 128% FS in those frames, valid was low at the end, and the
+mass drifted from -16 nm at release to -62 nm in 100 frames. ngspice stopped the closed-loop deck at
+ss at 38.2 us and at ff at 2.31 us (node vcmi, during start-up), and the calibration deck at ss at
+8.35 us.
+
+The CI run with vcm decoupled (.ci/run on a clean clone of 4ff9137 with an empty HOME, 8 cores, 102
+minutes, 6,124 s of them in the spec check; SIGNOFF OPEN, exit 0) ran the closed-loop deck to its
+end at tt and, for the first time, at ff. At tt it gave the same figures as the run by hand above
+(48.89% FS, 2.47 mW, mass -25.4 nm at the end, valid high). At ff it read 50.15% FS (row balance, 45
+to 52% FS at every corner) with a per-frame spread of 18.7% FS over the last 40 frames, drew 2.97
+mW, ended with the mass at -23.2 nm and valid high, and sum and the mass went down to -0.15 and
+-0.17 V. At ss ngspice stopped the closed-loop deck at 55.0 us and the calibration deck at 8.42 us.
+The other calibration runs (tt, ff and the ten seeds) ran without a stop until CI's limit of 30
+minutes a run. The start-up row was met in all six runs (25.2 to 32.1 us). So R1 is cured at tt and
+ff on the closed-loop deck, and not at ss.

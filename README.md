@@ -37,25 +37,25 @@ req latch) or that must act without the logic (the actuators' 0 V holds and watc
 
 All figures come from the schematic (no layout is drawn yet); the limits are the specification's.
 Rows marked CI come from `signoff run signoff/silpend.toml` in .ci/run on a clean clone (commit
-264e5a4); the others name the deck or run that made them.
+4ff9137); the others name the deck or run that made them.
 
 | Row | Limit | Figure | Where | Source and run |
 |---|---|---|---|---|
-| Closed-loop reading at half full scale | 47 to 51% FS at tt | 47.31% FS, met (mean of the last 40 of 100 frames; see below) | tt | CI |
-| Closed-loop reading at every corner | 45 to 52% FS | tt 47.31%; not measured at ss and ff, where ngspice stops the deck at 38.2 us and 2.31 us | tt, ss, ff | CI |
-| Power from vdd and vact (the bench's 10 uA reference current is not counted) | at most 3.6 mW | 2.47 mW | tt | CI |
+| Closed-loop reading at half full scale | 47 to 51% FS at tt | 48.89% FS, met (mean of the last 40 of 100 frames; see below) | tt | CI |
+| Closed-loop reading at every corner | 45 to 52% FS | tt 48.89%, ff 50.15%; not measured at ss, where ngspice stops the deck at 55.0 us | tt, ss, ff | CI |
+| Power from vdd and vact (the bench's 10 uA reference current is not counted) | at most 3.6 mW | 2.47 mW (2.97 mW at ff, printed) | tt | CI |
 | Calibration time | at most 200 us | 117.7 us (code 21); not measured in CI | tt | calibration deck by hand |
 | Offset after trim | at most 0.5% FS | not settled: last two 6-frame windows +0.47 and -0.43% FS, 2.5% FS rms from frame to frame | tt | calibration deck by hand |
 | Offset before trim (printed) | | not settled: last two 6-frame windows +0.80 and +0.22% FS | tt | calibration deck by hand |
-| Start-up of bias and self-biased blocks | at most 62.5 us | 25.2 to 32.1 us | every corner at -20 and 85 C | `signoff sim signoff/silpend.toml startup --corner` tt, ss and ff |
+| Start-up of bias and self-biased blocks | at most 62.5 us | 25.2 to 32.1 us | every corner at -20 and 85 C | CI |
 | Trim DAC step at 3.0 V actuation | at most 0.8% FS | 0.0453 to 0.0460% FS | tt, ss, ff | CI |
 | Charge-amplifier OTA phase margin, switched load | at least 55 deg | 83.3 to 92.4 deg | every corner at -20 and 85 C | CI |
 | Compensator OTA phase margin, lowest of its states | at least 55 deg | 63.4 to 79.7 deg | every corner at -20 and 85 C | CI |
 | Dynamic range in 200 Hz (estimate from .noise with sampled folding, Brownian noise excluded) | at least 86 dB | 111.5 to 124.0 dB | every corner at -20 and 85 C | CI |
 | Overshoot, settling, nonlinearity, model agreement | | not built | | the real-number model is not built yet |
 
-With 40 pF of cap_cmim on vcm in the bias cell, the closed-loop deck at tt by hand
-(scripts/devsim.py, 100 run frames) read 48.89% FS on the mean of the last 40 frames, held the mass
+With 40 pF of cap_cmim on vcm in the bias cell, the closed-loop deck at tt (CI, and the same
+figures by hand with scripts/devsim.py) read 48.89% FS on the mean of the last 40 frames, held the mass
 at -25.4 nm from frame 20 on and kept valid high from frame 17 to the end. The per-frame reading
 still alternates between 43.0 and 55.7% FS over those frames, and across the actuator's enable the
 mass and sum dip to -0.26 and -0.24 V for about 10 ns (design notes, "State changes"). The
