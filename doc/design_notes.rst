@@ -329,12 +329,13 @@ Release at tt
 
 make release's deck at tt by hand (scripts/devsim.py, half full scale until frame 31.9 after
 cal_done, then -1.2 FS, 110 frames in all): valid rose 17 frames after cal_done and fell 20.1 us
-after the step, once the readings had gone to full width; release then ran and valid did not rise
-again, as the input is beyond full scale. For 24 frames after the release the per-frame reading
-stood near -21% FS while the mass moved away, and from frame 73 it read full width to the end, with
-the mass 1.0 um off centre (no pull-in; the stops are at 8 um). sum and the mass stayed below vdd
-(highest 0.63 and 0.60 V), but went to -0.23 and -0.24 V once more at frame 71.7, an actuator enable
-at the end of release, with the cause above.
+after the step, once the readings had gone to full width, and valid did not rise again, as the input
+is beyond full scale. Release ran from about frame 39 to frame 71 (each end shows the two held
+frames that follow an actuator change); with the sensor actuator off the mass moved away and the
+reading stood near -21% FS from frame 47. After release the readings were at full width to the end,
+with the mass 1.0 um off centre (no pull-in; the stops are at 8 um). sum and the mass stayed below
+vdd (highest 0.63 and 0.60 V), but went to -0.23 and -0.24 V once more at frame 71.7, at the
+actuator's enable after release, with the cause above.
 
 Runs in CI
 ~~~~~~~~~~
