@@ -63,15 +63,15 @@ Compensator
 * The history capacitors return signal charge through vcm. With the bias cell's 25 kohm vcm the
   block deck's D-on gain collapses, so the deck uses 1 kohm (parameter rvcm). In the whole circuit
   vcm sat 25.8 mV above its frame-16 value at the instant cal_bypass rose (calibration run at tt by
-  hand, vcm_frame16_error_mv), and the closed-loop reading at tt jumped by tens of % FS from frame to
-  frame (CI run, below). The bias cell now holds vcm with 40 pF of cap_cmim to vss, which takes the
-  plates' charge and gives it back within about 1 us (25 kohm). The closed-loop deck at tt by hand
-  with it (scripts/devsim.py, 100 run frames) read 48.89% FS on the mean of the last 40 frames, held
-  the mass at -25.4 nm from frame 20 to frame 100 with valid high from frame 17 to the end, and drew
-  2.47 mW; without it the CI run's mass drifted from -16 to -62 nm and its readings spread over
-  128% FS. The per-frame reading still alternates from frame to frame, between 43.0 and 55.7% FS
-  over the last 40 frames (a spread of 12.7% FS), which the D branch's settling error is the first
-  suspect for.
+  hand, vcm_frame16_error_mv), and the closed-loop reading at tt jumped by tens of % FS from frame
+  to frame (CI run, below). The bias cell now holds vcm with 40 pF of cap_cmim to vss, which takes
+  the plates' charge and gives it back with a time constant of 1 us (25 kohm and 40 pF, computed).
+  The closed-loop deck at tt by hand with it (scripts/devsim.py, 100 run frames) read 48.89% FS on
+  the mean of the last 40 frames, held the mass at -25.4 nm from frame 20 to frame 100 with valid
+  high from frame 17 to the end, and drew 2.47 mW; without it the CI run's mass drifted from -16 to
+  -62 nm and its readings spread over 128% FS. The per-frame reading still alternates from frame to
+  frame, between 43.0 and 55.7% FS over the last 40 frames (a spread of 12.7% FS), which the D
+  branch's settling error is the first suspect for.
 
 Bias, pulse-width generator and actuator
 ----------------------------------------
@@ -260,7 +260,7 @@ With vcm decoupled, make timed's run by hand gave 2,560 time points a frame, 578
 and 2.93 iterations a point, about as before; its 66.7 s a frame came with a load of 11 on the 8
 cores (the CI run beside it), so that time is not comparable. The closed-loop deck at tt by hand
 took 75 minutes for its 120 frames (37.7 s a frame on average over the settle and run states), with
-three to four other runs on the machine.
+two to four other runs on the machine.
 
 At 42 to 54 s a frame the closed-loop deck (120 frames) takes about 85 to 110 minutes and the
 calibration deck (84.5 frames) about 60 to 75 minutes on one core; the CI run's closed loop at tt
@@ -293,9 +293,9 @@ holds the mass at rest until half a microsecond before en, as the actuator decks
 hand (409 us in 65 minutes, with the CI run and up to three other runs sharing the 8-core machine):
 cal_done 117.7 us after en, code 21, vcmi within 0.01 mV of its final value at frame 16 and vcm
 within 13.3 mV. After the swap the trimmed readout took about 16 frames to settle and then moved by
-2.5% FS rms from frame to frame; its last two 6-frame windows read +0.47 and -0.43% FS (their mean
-+0.02% FS), and the untrimmed ones +0.80 and +0.22% FS. So the readout is still not settled by the
-0.02% rule: the frame-to-frame spread, whose likely source is the compensator's D branch (not
+2.5% FS rms over its last 12 frames; its last two 6-frame windows read +0.47 and -0.43% FS (their
+mean +0.02% FS), and the untrimmed ones +0.80 and +0.22% FS. So the readout is still not settled by
+the 0.02% rule: the frame-to-frame spread, whose likely source is the compensator's D branch (not
 settled at tick 7.5), is larger than the rule allows for windows of 6 frames.
 
 Polarity at tt

@@ -45,7 +45,7 @@ Rows marked CI come from `signoff run signoff/silpend.toml` in .ci/run on a clea
 | Closed-loop reading at every corner | 45 to 52% FS | tt 48.89%, ff 50.15%; not measured at ss, where ngspice stops the deck at 55.0 us | tt, ss, ff | CI |
 | Power from vdd and vact (the bench's 10 uA reference current is not counted) | at most 3.6 mW | 2.47 mW (2.97 mW at ff, printed) | tt | CI |
 | Calibration time | at most 200 us | 117.7 us (code 21); not measured in CI | tt | calibration deck by hand |
-| Offset after trim | at most 0.5% FS | not settled: last two 6-frame windows +0.47 and -0.43% FS, 2.5% FS rms from frame to frame | tt | calibration deck by hand |
+| Offset after trim | at most 0.5% FS | not settled: last two 6-frame windows +0.47 and -0.43% FS, 2.5% FS rms over the last 12 frames | tt | calibration deck by hand |
 | Offset before trim (printed) | | not settled: last two 6-frame windows +0.80 and +0.22% FS | tt | calibration deck by hand |
 | Start-up of bias and self-biased blocks | at most 62.5 us | 25.2 to 32.1 us | every corner at -20 and 85 C | CI |
 | Trim DAC step at 3.0 V actuation | at most 0.8% FS | 0.0453 to 0.0460% FS | tt, ss, ff | CI |
@@ -59,7 +59,7 @@ figures by hand with scripts/devsim.py) read 48.89% FS on the mean of the last 4
 at -25.4 nm from frame 20 on and kept valid high from frame 17 to the end. The per-frame reading
 still alternates between 43.0 and 55.7% FS over those frames, and across the actuator's enable the
 mass and sum dip to -0.26 and -0.24 V for about 10 ns (design notes, "State changes"). The
-compensator's D branch is not settled at tick 7.5.
+compensator's D branch is not settled at tick 7.5 (benches/compensator_block.sp).
 
 A whole-circuit frame costs about 42 s on one ngspice thread at tt in the settle state and 54 s in
 the run state (make timed; design notes, "Gates and phases"), against the 12 s that the plan set.
