@@ -63,8 +63,8 @@ Findings on the plan
      - serious
      - The closed-loop bench clamps the sensor at balance until cal_done; the calibration bench
        uses one enable.
-     - Whole-circuit frames timed at tt (about 26 s a frame on one core, design notes), and the
-       CI budget redone from them.
+     - Whole-circuit frames timed at tt (make timed: 54 s a frame on one core in the run state,
+       42 s in the settle state; design notes), and the CI budget redone from them.
    * - 8
      - The Cf reset charge moved the shared references and the mass potential.
      - moderate
