@@ -69,11 +69,4 @@ xplate_sense_p cf_plate sense_off out vdd sg13_lv_pmos w=20u l=0.13u ng=4
 xcf_a sum cf_plate cap_cmim w=63.19u l=63.19u
 xcf_b sum cf_plate cap_cmim w=63.19u l=63.19u
 
-* estimated wire load
-cw_tail tail vss 20f
-cw_fold_plus fold_plus vss 20f
-cw_fold_minus fold_minus vss 20f
-cw_mirror mirror vss 10f
-cw_boost_gate boost_gate vss 5f
-cw_plate cf_plate vss 10f
 .ends chargeamp
