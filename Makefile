@@ -3,11 +3,14 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all build typical test pytest signoff pending corners core sweep clean timed polarity capture release span
+.PHONY: all build typical test pytest signoff pending corners core pictures sweep clean timed polarity capture release span
 
 all: build
 
-build: build/sensor/sensor.osdi build/cosim/silpend_ctrl_cosim.so build/gmid/sg13_lv_nmos.txt
+LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/*.py))
+MERGED := $(patsubst layout/%.py,build/extracted/%.merged.spice,$(wildcard layout/*.py))
+
+build: build/sensor/sensor.osdi build/cosim/silpend_ctrl_cosim.so build/gmid/sg13_lv_nmos.txt $(LAYOUTS) $(MERGED)
 
 build/sensor/sensor.osdi: sensor/sensor.va
 	mkdir -p $(@D)
@@ -19,6 +22,19 @@ build/cosim/silpend_ctrl_cosim.so: rtl/silpend_ctrl_cosim.v rtl/silpend_ctrl.sv 
 	cd $(@D) && ngspice -- vlnggen ../../rtl/silpend_ctrl_cosim.v ../../rtl/silpend_ctrl.sv ../../rtl/silpend_phase.sv > vlnggen.log 2>&1 \
 	  || { tail -40 vlnggen.log; exit 1; }
 	test -f $@
+
+build/gds/%.gds: layout/%.py cells/%.spice
+	mkdir -p $(@D)
+	klayout -b -r $< -rd out=$@
+
+build/extracted/%.spice: build/gds/%.gds cells/%.spice signoff/%.toml
+	signoff extract signoff/$*.toml $*
+
+.PRECIOUS: build/extracted/%.spice
+
+# the whole-circuit benches take the drawn cells with their parallel units merged
+build/extracted/%.merged.spice: build/extracted/%.spice scripts/merge_parallel.py
+	python3 scripts/merge_parallel.py $< $@
 
 build/gmid/sg13_lv_nmos.txt: scripts/gmid.py
 	python3 scripts/gmid.py --out build/gmid
@@ -79,7 +95,28 @@ span: build
 	python3 scripts/devsim.py benches/closedloop.sp $(RUNS)/span_high $(CORNER) input_fs=0.8 xset_um=-0.0256
 	SIGNOFF_DIR=$(RUNS)/span_high python3 -m silpend.closedloop
 
-corners core sweep:
+# the drawn cells: drc, lvs, extraction and their benches on the extracted netlists
+DRAWN := $(filter-out signoff/silpend.toml,$(CONFIGS))
+
+core: build
+	@status=0; for config in $(DRAWN); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+# layout pictures for the readme, made from the same scripts
+pictures: $(LAYOUTS)
+	for script in layout/*.py; do \
+	  cell=$$(basename $$script .py); \
+	  klayout -b -r $$script -rd out=build/gds/$$cell.gds -rd png=doc/$$cell.png; \
+	done
+
+# by hand: calibration and closed loop at ss and ff, calibration on ten mismatch seeds
+JOBS ?= 4
+corners: build
+	python3 scripts/corners.py $(RUNS)/corners --jobs $(JOBS)
+
+sweep:
 	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1
 
 clean:
