@@ -1,6 +1,10 @@
 """Run a bench deck by hand at one corner, with the models and parameters that signoff would give it.
 
 usage: python3 scripts/devsim.py DECK RUNDIR [tt|ss|ff] [name=value ...]
+
+seed=N takes the kit's mismatch sections with that seed, as signoff's samples do. A drawn cell
+runs from its merged extracted netlist in build/extracted, as in signoff's configuration, unless
+schematic=1 is given.
 """
 import os
 import re
@@ -17,15 +21,18 @@ CORNERS = {
 }
 
 
-def inline(path, seen=()):
+def inline(path, seen=(), extracted=True):
     """The deck's text with the project's own includes read in and $ROOT set."""
     lines = []
     for line in path.read_text().replace("$ROOT", str(ROOT)).split("\n"):
         match = re.match(r"""\.inc\w*\s+['"]?([^'"\s]+)""", line, re.I)
         if match and not os.path.expandvars(match[1]).startswith(os.environ["PDK_ROOT"]):
             other = (path.parent / match[1]).resolve()
+            drawn = ROOT / "build/extracted" / f"{other.stem}.merged.spice"
+            if extracted and other.parent == ROOT / "cells" and drawn.exists():
+                other = drawn
             if other not in seen:
-                lines += inline(other, (*seen, path))
+                lines += inline(other, (*seen, path), extracted)
             continue
         lines.append(line)
     return lines
@@ -35,25 +42,28 @@ def prepare(deck, run, corner_name="tt", extra=None, control=None):
     """Write RUN/deck.sp and RUN/.spiceinit; control replaces the deck's .control block."""
     corner = CORNERS[corner_name]
     extra = dict(extra or {})
+    seed = extra.pop("seed", None)
+    extracted = extra.pop("schematic", "0") != "1"
+    mismatch = "_mismatch" if seed is not None else ""
     models = f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/ngspice/models"
     run.mkdir(parents=True, exist_ok=True)
     osdi = [f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/ngspice/osdi/{name}.osdi" for name in ("psp103", "r3_cmc", "mosvar")]
     if (ROOT / "build/sensor/sensor.osdi").exists():
         osdi.append(str(ROOT / "build/sensor/sensor.osdi"))
     (run / ".spiceinit").write_text("set num_threads=1\n" + "".join(f"osdi {path}\n" for path in osdi))
-    body = inline(deck)
+    body = inline(deck, extracted=extracted)
     if control is not None:
         first = next(index for index, line in enumerate(body) if line.strip().lower() == ".control")
         last = next(index for index, line in enumerate(body) if line.strip().lower() == ".endc")
         body = body[:first] + control + body[last + 1:]
     text = [body[0],
-            f".lib {models}/cornerMOSlv.lib mos_{corner['process']}",
-            f".lib {models}/cornerMOShv.lib mos_{corner['process']}",
-            f".lib {models}/cornerRES.lib res_{corner['passive']}",
-            f".lib {models}/cornerCAP.lib cap_{corner['passive']}",
+            f".lib {models}/cornerMOSlv.lib mos_{corner['process']}{mismatch}",
+            f".lib {models}/cornerMOShv.lib mos_{corner['process']}{mismatch}",
+            f".lib {models}/cornerRES.lib res_{corner['passive']}{mismatch}",
+            f".lib {models}/cornerCAP.lib cap_{corner['passive']}{mismatch}",
             f".lib {models}/cornerDIO.lib dio_{corner['process'] if corner['process'] != 'tt' else 'tt'}",
             f".include {os.environ['PDK_ROOT']}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
-            f".option seed=1",
+            f".option seed={seed or 1}",
             f".temp {extra.pop('temp', corner['temp'])}",
             *[line for line in body[1:] if line.strip().lower() != ".end"],
             f".param vdd={extra.pop('vdd', corner['vdd'])} vact={extra.pop('vact', corner['vact'])}",
