@@ -81,8 +81,11 @@ meas ac loop_gain_low find magnitude_sensor at=1k
 let ota_gain = mag(v(sensor_gain_out)/v(sensor_gain_sum))
 meas ac ota_gain_low find ota_gain at=1k
 
+* a phase that leads past 180 degrees is a small margin, not a large one
 let pm_sensor_deg = 180 + phase_ugf_sensor
+let pm_sensor_deg = pm_sensor_deg - 360*floor((pm_sensor_deg + 180)/360)
 let pm_reference_deg = 180 + phase_ugf_reference
+let pm_reference_deg = pm_reference_deg - 360*floor((pm_reference_deg + 180)/360)
 let pm_deg = pm_sensor_deg
 let ugf_hz = ugf_sensor
 if pm_reference_deg < pm_sensor_deg

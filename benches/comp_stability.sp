@@ -92,7 +92,9 @@ foreach state 0 1 2 3
   let phase = phase-360*floor((phase[0]+180)/360)
   meas ac ugf when magnitude=1 fall=1
   meas ac phaseugf find phase at=ugf
+  * a phase that leads past 180 degrees is a small margin, not a large one
   let margin = 180+phaseugf
+  let margin = margin-360*floor((margin+180)/360)
   set pm_$state = $&margin
   set ugf_$state = $&ugf
 end
