@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all build typical test pytest signoff pending corners core pictures sweep clean timed polarity capture release span
+.PHONY: all build typical test pytest signoff pending corners core pictures crossed sweep clean timed polarity capture release span
 
 all: build
 
@@ -115,6 +115,10 @@ pictures: $(LAYOUTS)
 JOBS ?= 4
 corners: build
 	python3 scripts/corners.py $(RUNS)/corners --jobs $(JOBS)
+
+# by hand: each block's shortest deck at the crossings that the locked corners do not visit
+crossed: build
+	python3 scripts/crossed.py $(RUNS)/crossed
 
 sweep:
 	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1
