@@ -38,8 +38,11 @@ xdiode_pwm ib_pwm ib_pwm 0 0 sg13_lv_nmos w=2u l=1u
 xload1 vx 0 cap_cmim w=58u l=58u
 xload2 vx 0 cap_cmim w=58u l=58u
 
-* noiseless dc path for the floating sum node; its corner is far below the sampler's pass band
-rdc vx sum 100meg noisy=0
+* the inductor holds sum at vcmi + vos and vx near vcmr, as in the sense phase, and is open at the
+* frequencies of interest; a resistor from vx to sum put vx at vcmi, where the output cascode
+* leaves saturation at ff
+vshift vx shifted {vdd/2 - 0.3}
+lhold shifted sum 1e6
 
 .control
 save all
