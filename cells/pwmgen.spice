@@ -58,8 +58,11 @@ xreset_gate_n ramp clear vcm vss sg13_lv_nmos w=8u l=0.13u ; about 5 kohm at ss,
 xreset_gate_p ramp clear_b vcm vdd sg13_lv_pmos w=16u l=0.13u
 
 * end of req, at the crossing while force is high or at clear from 16.0
-xend_n1 endb force end_mid vss sg13_lv_nmos w=1u l=0.13u
-xend_n2 end_mid cross vss vss sg13_lv_nmos w=1u l=0.13u
+* the late input sits next to the output, so the inner node of each stack
+* stays on a rail when the crossing arrives; with it inside, newton
+* diverged on that node at ss
+xend_n2 endb cross end_mid vss sg13_lv_nmos w=1u l=0.13u
+xend_n1 end_mid force vss vss sg13_lv_nmos w=1u l=0.13u
 xend_n3 endb clear vss vss sg13_lv_nmos w=0.5u l=0.13u
 xend_p1 end_top clear vdd vdd sg13_lv_pmos w=2u l=0.13u
 xend_p2 endb force end_top vdd sg13_lv_pmos w=2u l=0.13u
@@ -67,8 +70,8 @@ xend_p3 endb cross end_top vdd sg13_lv_pmos w=2u l=0.13u
 
 * req latch, set by sense, which wins over the end; req is its own feedback
 xlatch_n1 req_b sense vss vss sg13_lv_nmos w=0.5u l=0.13u
-xlatch_n2 req_b req latch_mid vss sg13_lv_nmos w=1u l=0.13u
-xlatch_n3 latch_mid endb vss vss sg13_lv_nmos w=1u l=0.13u
+xlatch_n3 req_b endb latch_mid vss sg13_lv_nmos w=1u l=0.13u
+xlatch_n2 latch_mid req vss vss sg13_lv_nmos w=1u l=0.13u
 xlatch_p1 latch_top sense vdd vdd sg13_lv_pmos w=2u l=0.13u
 xlatch_p2 req_b req latch_top vdd sg13_lv_pmos w=2u l=0.13u
 xlatch_p3 req_b endb latch_top vdd sg13_lv_pmos w=2u l=0.13u
@@ -84,6 +87,9 @@ cw_input input vss 3f
 cw_stage1 stage1 vss 2f
 cw_stage2 stage2 vss 2f
 cw_stage3 stage3 vss 2f
+cw_cross cross vss 2f
+cw_endb endb vss 2f
+cw_req_b req_b vss 2f
 cw_track track_on vss 3f
 cw_track_b track_on_b vss 3f
 cw_ramp_on ramp_on vss 3f

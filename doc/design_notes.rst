@@ -119,6 +119,78 @@ Bias, pulse-width generator and actuator
 * The hold decks' free sensor found an operating point at the gap, and ngspice stopped. They set
   the displacement's node and clamp the mass for the first microsecond.
 
+Drawn core
+----------
+
+The charge amplifier and the trim DAC are drawn by layout/chargeamp.py and layout/trimdac.py
+(KLayout's Python with the kit's PCells and its standard-cell GDS, straight wires only). `make core`
+runs signoff/chargeamp.toml and signoff/trimdac.toml: DRC with the kit's deck, LVS, capacitance
+extraction by Magic, and each cell's row on the extracted netlist at the three locked corners.
+Both ended in SIGNOFF PASS when the cells were drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area
+     - Row
+     - Schematic
+     - Extracted
+   * - chargeamp
+     - 198.8 x 204.3 um
+     - OTA phase margin with its switched load, every corner at -20 and 85 C
+     - 83.34 to 92.40 deg
+     - 83.06 to 92.21 deg
+   * - trimdac
+     - 115.6 x 85.8 um
+     - trim step at 3.0 V actuation, tt, ss and ff
+     - 0.0460, 0.0454, 0.0456% FS
+     - 0.0466, 0.0460, 0.0464% FS
+
+The schematic column comes from the block decks by hand before each cell was drawn, with the
+estimated wire loads that the drawn cells no longer carry; the extracted column from signoff run of
+each cell's configuration on Magic's netlist.
+
+The charge amplifier's input pair and its cascodes and mirror loads are interdigitated ABBA with a
+dummy at each end, the folding sinks are two palindromic rows, and the PMOS cascodes are split over
+two rows in a two-dimensional common centroid. Cf's two halves sit inside a ring of grounded dummy
+MIM strips. sum is the input row's gate rails, one metal3 link and a top-metal tab into Cf; it
+crosses no clock or plate wire, and its extracted coupling is 0.06 fF to the short phase and 10.8 fF
+to Cf's bottom plate. Not done: the gain-boost pair is two adjacent single fingers without
+dummies, the bias mirrors sit in their own row, the dummy ring of Cf is open for 16 um where sum
+enters, and the sense phases cross the other metal3 tracks in the left channel.
+
+The trim DAC's bits are 46 fF unit capacitors (bit k has 2^k, the offset plate 32) on a 13 by 11
+grid at 7.8 um, with bit 0 at the centre and every other unit mirrored through it, inside 48 grounded
+dummies. sum runs on TopMetal1 over grounded Metal5 lines, with Metal4 under every gap, and each
+unit couples 0.773 to 0.786 fF of wiring to sum for every bit. The unit-cell change moved the
+schematic step by less than 1% (benches/trim.sp by hand at tt, 3.0 V: 0.045975 to 0.045952% FS).
+
+Failures met while drawing:
+
+* The PCell's MIM top plate stops short of a strip's ends, so the dummy strips did not join and LVS
+  saw three capacitors for one. Every plate is drawn as a plain rectangle 0.02 um beyond the MIM.
+* pSD gaps of 0.14 um between PMOS units (rule 0.31 um): one pSD rectangle spans each gap.
+* Off-grid vias and contacts (cont and Via1 to Via3 off the 5 nm grid): every shape is snapped to it.
+* Top-metal slivers where bridges met the PCell plates a few nm apart: one rectangle covers both
+  halves of Cf.
+* The via on a delay cell's output touched its neighbour and then sat on a 0.19 um neck: it moved
+  to the 0.255 um part of the bar.
+* Latch-up spacing (LU.a) once the loads became single-finger units: the tap strips and the n-well
+  reach under the next row of the same kind.
+* The first trim array coupled sum unevenly to the bits (1.32 fF a unit for bit 0, 0.61 for bit 5),
+  from a TopMetal1 spine crossing some plate edges more than others and plate tracks under the gaps.
+  Each unit now crosses its own plate edge on all four sides, and the tracks moved to Metal3 under
+  grounded Metal4.
+
+Magic's netlist of the charge amplifier has 442 transistors where the schematic has 53, because each
+device is drawn as units and dummies. The whole-circuit benches would evaluate every one of them,
+so scripts/merge_parallel.py joins units with the same nets, length and unit width into one fingered
+device (the sums of width, fingers and junction areas) and keeps every capacitor. signoff/silpend.toml
+takes these merged netlists for both drawn cells (key extracted). signoff/chargeamp.toml run once
+with the merged netlist in place of Magic's ended in SIGNOFF PASS: LVS matched, and the worst phase
+margin was 83.26 deg against 83.06 deg on Magic's netlist (ss, -20 C).
+
 Control logic
 -------------
 
@@ -151,8 +223,9 @@ Whole circuit
 * vcmi settled too slowly, because the idle plate that the select ties to it is about 310 pF. Its
   divider is 20 kohm with 40 pF of cap_cmim decoupling (benches/startup.sp: vcmi within 1% of its
   final value 28.5 us after en at tt, 31.6 us at ss and -20 C, 25.6 us at ff and 85 C).
-* The noise deck first held the floating sum node through 1 Tohm, which gate leakage overcame. It now
-  uses 100 Mohm with noisy=0, whose corner lies far below the double sampler's pass band.
+* The noise deck first held the floating sum node through 1 Tohm, which gate leakage overcame, and
+  then through 100 Mohm with noisy=0, which put vx at vcmi (see "Crossed corners"). It now holds vx
+  near vcmr through a level-shifted inductor, which is noiseless and open in the pass band.
 * The expanded netlist was checked once (noise deck at tt, show on one charge-amplifier input device
   of 360 um in 36 fingers): the kit's subcircuit computes junction areas and perimeters.
 
@@ -173,6 +246,42 @@ A run with the first landing's compensator, pwmgen and actuator stopped at 27.5 
 actuator's enable node. The runs of the whole decks to their ends are listed in the sections that
 follow. A run that ends is one trajectory; only every
 deck ending at every corner and seed shows the cure.
+
+The stop at ss
+~~~~~~~~~~~~~~
+
+At ss the calibration deck stopped at 8.418 us, in the first frames of the settle state, and it
+stopped there again on every rerun, which made it a fast reproducer (about 2.5 minutes). A
+Verilog-A probe that prints node voltages at every Newton iteration (tool notes, "Whole-circuit
+runs") showed the mechanism: the comparator's ramp crossing drove stage3 down 0.14 V in the last
+1.3 ns step, and the next step of 2.15 ns had to carry the whole chain at once (cross, pwmgen's end
+gate and req latch, req, the reference actuator's req gate and its hv level shifter). Within ten
+iterations the inner node of the end gate's NMOS stack went to -4.5 V and req to -4.5 V, and the
+smaller retries inherited those iterates. The PSP models carry no Newton
+limiting, so nothing clips such a step.
+
+* In pwmgen's end gate and req latch the late input (cross, endb) now sits next to the output, so
+  the inner node of each stack stays on a rail when the crossing arrives, which is also the usual
+  order for speed; cross, endb and req_b got their wire loads (2 fF each). pwmgen_block.sp after the
+  change: delay 8.55 ns at tt and 15.48 ns at ss, span 0.396 and 0.358 V. With it the stack nodes
+  stayed near their rails, the divergence moved on to the reference actuator's level shifter (26 V
+  on one iterate), and the calibration deck at ss still stopped at 8.418 us; the closed-loop deck at
+  ss stopped at 43.2 us.
+* Single changes on the reproducer with the old pwmgen, run to 20 us: wire loads alone, the stack
+  order alone, and Gear's second-order method in place of the damped trapezoidal rule each ran past
+  the stop. Each of these is one trajectory.
+* With the new pwmgen and Gear's method (schematic cells, scripts/devsim.py by hand), the
+  calibration deck ran to its end at ss for the first time: cal_time 117.73 us, code 21, and the
+  readouts not settled (trimmed windows -1.24 and -0.29% FS, 2.15% FS rms over the last 20 frames;
+  untrimmed mean +3.08% FS). vcm was 17.1 mV from its final value at frame 16. The closed-loop deck at
+  ss with Gear passed 320 us without a stop. Gear costs about a third more time at tt (the
+  closed-loop deck at tt reached 324 us in the time the trapezoidal run needed for 439 us), which
+  CI's time cannot carry, so the decks keep the damped trapezoidal rule and ss stays open.
+
+The closed-loop deck at tt with the new pwmgen and the drawn cells' merged extracted netlists
+(scripts/devsim.py by hand, 96 minutes with four other runs on the machine) read 48.73% FS on the
+mean of the last 40 frames with a per-frame spread of 10.8% FS, drew 2.47 mW, ended with the mass at
+-25.5 nm and valid high, and sum and the mass went down to -0.24 and -0.26 V.
 
 Gates and phases
 ~~~~~~~~~~~~~~~~
@@ -271,8 +380,10 @@ calibration runs, about 1,460 frames or 17 core-hours: about 130 minutes on 8 co
 that CI ends within its time; the calibration rows stay in signoff/pending until the frame is
 cheaper. The CI run at the end (.ci/run on a clean clone, 8 cores, calibration limit 20 minutes, so
 60 minutes a run) took about 102 minutes, 6,027 s of them in the spec check, bounded by the
-closed-loop run at tt. The limit is now 10 minutes (30 a run), which takes about 390 core-minutes of
-calibration runs off; on 2 cores the same CI would need about 4.5 hours.
+closed-loop run at tt. The limit was then 10 minutes (30 a run). With the drawn cells it is 5
+minutes (15 a run), so that the thirteen calibration runs, which cannot end in CI anyway, leave the
+cores to the closed-loop runs sooner, and the closed-loop limit is 120 minutes, because that run at
+tt took about 100 minutes of the former 105.
 
 Calibration at tt by hand
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -336,6 +447,139 @@ reading stood near -21% FS from frame 47. After release the readings were at ful
 with the mass 1.0 um off centre (no pull-in; the stops are at 8 um). sum and the mass stayed below
 vdd (highest 0.63 and 0.60 V), but went to -0.23 and -0.24 V once more at frame 71.7, at the
 actuator's enable after release, with the cause above.
+
+Crossed corners
+~~~~~~~~~~~~~~~
+
+`make crossed` (scripts/crossed.py) runs each block's shortest deck once at four crossings that
+the specification's ranges allow and the locked corners do not visit. The table below comes from
+that script on the schematic cells of commit c41bbf1 (before the cells were drawn), 40 runs in
+17.6 minutes with two at a time, plus the same decks at ss and ff for comparison. Where a deck never
+uses vact, its ss_cold_highvact figures are the ss figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck and figure
+     - Limit
+     - ss, 1.08 V, -20 C, vact 3.6, wcs
+     - ff, 1.08 V, 85 C, vact 3.0, bcs
+     - ss, 1.08 V, -20 C, vact 3.0, bcs
+     - ff, 1.32 V, 85 C, vact 3.6, wcs
+     - ss
+     - ff
+   * - trim step_pct (at 3.0 V)
+     - at most 0.8% FS
+     - 0.0457
+     - 0.0371
+     - 0.0371
+     - 0.0559
+     - 0.0457
+     - 0.0453
+   * - ca_stability pm_deg
+     - at least 55 deg
+     - 83.3
+     - 93.0
+     - 84.4
+     - 91.5
+     - 83.3
+     - 91.6
+   * - comp_stability pm_deg
+     - at least 55 deg
+     - 79.7
+     - 65.7
+     - 75.8
+     - 67.6
+     - 79.7
+     - 63.6
+   * - compensator_block kp at the 7.5 sample, settled
+     - about 0.8
+     - -0.314, 0.797
+     - 0.621, 0.800
+     - 0.671, 0.801
+     - 0.569, 0.796
+     - -0.314, 0.797
+     - 0.653, 0.800
+   * - compensator_block settle_error_pct
+     - settled by tick 8
+     - 14.2
+     - 10.3
+     - 11.4
+     - 15.3
+     - 14.2
+     - 11.5
+   * - pwmgen_block span_v, delay_ns
+     - about 0.4 V, at most 20 ns
+     - 0.358, 16.8
+     - 0.442, 15.3
+     - 0.436, 11.7
+     - 0.367, 11.1
+     - 0.358, 16.8
+     - 0.446, 16.2
+   * - actuator_block edge_ns, skew_ns
+     - at most 30 ns, 2 ns
+     - 25.2, 0.33
+     - 21.2, 0.12
+     - 21.4, 0.75
+     - 24.7, 0.50
+     - 25.2, 0.48
+     - 20.8, 0.32
+   * - startup settle_us
+     - at most 62.5 us
+     - 31.6
+     - 25.7
+     - stopped
+     - 32.1
+     - 31.6
+     - 25.6
+   * - noise dr_db
+     - at least 86 dB
+     - 121.4
+     - 108.5
+     - 113.4
+     - 112.7
+     - 113.3
+     - 112.3
+   * - actuator_stop e_max_v, 10 us after the last sense edge
+     - 0 V
+     - 5.9e-6
+     - 1.4e-6
+     - 8.1e-8
+     - 0.324
+     - 4.2e-7
+     - 1.9e-6
+
+What failed there:
+
+* The start-up deck at ss transistors with bcs passives found no operating point ("trouble with
+  node vdd" after gmin stepping and the transient fallback). Rerun once by hand with the drawn cells'
+  extracted netlists (scripts/devsim.py with that corner), ngspice found it by source stepping and
+  the deck settled in 25.2 us. Why the schematic netlist failed was not found, and an operating
+  point reached only by source stepping is fragile.
+* The actuator's watchdog at ff transistors with wcs passives: the electrode's fall ends 9.77 us
+  after the last sense edge against 6.59 us at ff, so it still holds 0.324 V at 10 us. The timer is
+  an rppd chain into a MIM capacitor, both at their slow end with wcs passives; that is the likely
+  cause, not yet checked.
+* The compensator's Kp at the tick-7.5 sample misses at every corner, crossed or locked (-0.31 at
+  ss, 0.57 to 0.67 elsewhere, 10 to 15% of the step unsettled). This is the D branch not settled by
+  7.5 noted under Compensator.
+* The noise deck's sensitivity at the ff-process corners was 4.5 to 11 times below the trim deck's
+  transient slope (0.83 to 1.69 against 6.3 to 7.7 mV/nm), while it agreed within 0.1% at the ss
+  corners. Its dc path, a resistor from vx to sum, put vx at vcmi instead of near vcmr, where the
+  output cascode leaves saturation at ff. Mended: an inductor with a level shift holds vx near vcmr,
+  as in the charge amplifier's stability deck. benches/noise.sp by hand with the drawn cells:
+  electrode gain 12.85 at ff (1.28 before), sensitivity 9.26 mV/nm, and a dynamic range of 120.7 dB
+  at ff, 116.9 at tt and 112.0 at ss, all at the corner's own temperature.
+
+Phase margins that lead past 180 degrees
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the compensator's reset-loop capacitor at a tenth of its side, comp_stability printed a reset
+margin of 378 deg and the row passed, because the loop phase at crossover led past 180 degrees and
+the margin was not wrapped. Both stability decks now wrap the margin into -180 to 180 degrees (that
+case then reads 18 deg at tt, -3 at ss and 5 at ff, benches/comp_stability.sp by hand), and
+tests/faults/compensator_reset_cap.patch keeps the case as a planted fault on the compensator's
+phase-margin row. With the cells unchanged the two decks print the same margins as before at tt.
 
 Runs in CI
 ~~~~~~~~~~

@@ -154,7 +154,10 @@ Findings on the first landing and on the gates-and-phases change
      - The whole-circuit decks stopped in ngspice with "timestep too small" in the first frames.
      - serious
      - chgtol 1e-17 and a 10 ns step ceiling in every whole-circuit deck; gate chains that an
-       analog event starts kept short (the comparator, its latch and the actuators only).
+       analog event starts kept short (the comparator, its latch and the actuators only); in
+       pwmgen's end gate and req latch the late input sits next to the output. Not cured at ss:
+       there the comparator's crossing still carries the req chain into the reference actuator's
+       level shifter within one step, and Newton diverges (design notes, "The stop at ss").
      - Every whole-circuit deck of signoff/silpend.toml at tt, ss, ff and on the ten seeds; the
        runs that ended are listed in the design notes.
    * - R2

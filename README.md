@@ -35,23 +35,25 @@ req latch) or that must act without the logic (the actuators' 0 V holds and watc
 
 ## Results
 
-All figures come from the schematic (no layout is drawn yet); the limits are the specification's.
-Rows marked CI come from `signoff run signoff/silpend.toml` in .ci/run on a clean clone (commit
-4ff9137); the others name the deck or run that made them.
+The charge amplifier and the trim DAC are drawn (layout/), and every bench of the whole circuit
+runs them from their extracted netlists; the other cells are schematics. The limits are the
+specification's. Rows marked CI come from `signoff run` on each configuration in signoff/ in
+.ci/run on a clean clone (commit 4ff9137 for the whole circuit, before the cells were drawn);
+the others name the deck or run that made them.
 
 | Row | Limit | Figure | Where | Source and run |
 |---|---|---|---|---|
-| Closed-loop reading at half full scale | 47 to 51% FS at tt | 48.89% FS, met (mean of the last 40 of 100 frames; see below) | tt | CI |
-| Closed-loop reading at every corner | 45 to 52% FS | tt 48.89%, ff 50.15%; not measured at ss, where ngspice stops the deck at 55.0 us | tt, ss, ff | CI |
-| Power from vdd and vact (the bench's 10 uA reference current is not counted) | at most 3.6 mW | 2.47 mW (2.97 mW at ff, printed) | tt | CI |
-| Calibration time | at most 200 us | 117.7 us (code 21); not measured in CI | tt | calibration deck by hand |
-| Offset after trim | at most 0.5% FS | not settled: last two 6-frame windows +0.47 and -0.43% FS, 2.5% FS rms over the last 12 frames | tt | calibration deck by hand |
-| Offset before trim (printed) | | not settled: last two 6-frame windows +0.80 and +0.22% FS | tt | calibration deck by hand |
-| Start-up of bias and self-biased blocks | at most 62.5 us | 25.2 to 32.1 us | every corner at -20 and 85 C | CI |
-| Trim DAC step at 3.0 V actuation | at most 0.8% FS | 0.0453 to 0.0460% FS | tt, ss, ff | CI |
-| Charge-amplifier OTA phase margin, switched load | at least 55 deg | 83.3 to 92.4 deg | every corner at -20 and 85 C | CI |
-| Compensator OTA phase margin, lowest of its states | at least 55 deg | 63.4 to 79.7 deg | every corner at -20 and 85 C | CI |
-| Dynamic range in 200 Hz (estimate from .noise with sampled folding, Brownian noise excluded) | at least 86 dB | 111.5 to 124.0 dB | every corner at -20 and 85 C | CI |
+| Closed-loop reading at half full scale | 47 to 51% FS at tt | 48.89% FS, met (mean of the last 40 of 100 frames; see below) | tt | schematic, CI |
+| Closed-loop reading at every corner | 45 to 52% FS | tt 48.89%, ff 50.15%; not measured at ss, where ngspice stops the deck at 55.0 us | tt, ss, ff | schematic, CI |
+| Power from vdd and vact (the bench's 10 uA reference current is not counted) | at most 3.6 mW | 2.47 mW (2.97 mW at ff, printed) | tt | schematic, CI |
+| Calibration time | at most 200 us | 117.7 us (code 21); not measured in CI | tt | schematic, calibration deck by hand |
+| Offset after trim | at most 0.5% FS | not settled: last two 6-frame windows +0.47 and -0.43% FS, 2.5% FS rms over the last 12 frames | tt | schematic, calibration deck by hand |
+| Offset before trim (printed) | | not settled: last two 6-frame windows +0.80 and +0.22% FS | tt | schematic, calibration deck by hand |
+| Start-up of bias and self-biased blocks | at most 62.5 us | 25.2 to 32.1 us | every corner at -20 and 85 C | schematic, CI |
+| Trim DAC step at 3.0 V actuation | at most 0.8% FS | 0.0460 to 0.0466% FS | tt, ss, ff | extracted, signoff run of signoff/trimdac.toml |
+| Charge-amplifier OTA phase margin, switched load | at least 55 deg | 83.06 to 92.21 deg | every corner at -20 and 85 C | extracted, signoff run of signoff/chargeamp.toml |
+| Compensator OTA phase margin, lowest of its states | at least 55 deg | 63.4 to 79.7 deg | every corner at -20 and 85 C | schematic, CI |
+| Dynamic range in 200 Hz (estimate from .noise with sampled folding, Brownian noise excluded) | at least 86 dB | 111.5 to 124.0 dB | every corner at -20 and 85 C | schematic, CI |
 | Overshoot, settling, nonlinearity, model agreement | | not built | | the real-number model is not built yet |
 
 With 40 pF of cap_cmim on vcm in the bias cell, the closed-loop deck at tt (CI, and the same
@@ -64,8 +66,20 @@ compensator's D branch is not settled at tick 7.5 (benches/compensator_block.sp)
 A whole-circuit frame costs about 42 s on one ngspice thread at tt in the settle state and 54 s in
 the run state (make timed; design notes, "Gates and phases"), against the 12 s that the plan set.
 The closed-loop deck therefore takes about 100 minutes a run, and CI stops each calibration run
-after 30 minutes so that all runs fit its time; the calibration rows stay open in signoff/pending
+after 15 minutes so that the closed-loop runs keep the cores; the calibration rows stay open in signoff/pending
 until the frame is cheaper.
+
+## Drawn core
+
+| Charge amplifier, 198.8 x 204.3 um | Trim DAC, 115.6 x 85.8 um |
+|---|---|
+| ![charge amplifier](doc/chargeamp.png) | ![trim DAC](doc/trimdac.png) |
+
+Both cells pass the kit's DRC deck and LVS, and their rows hold on Magic's extracted netlists at
+every corner (`make core`). The charge amplifier's input pair, folding sinks, cascodes and loads are
+interdigitated about common centres with end dummies, and Cf's halves sit in a ring of dummy
+capacitors; the trim DAC's units are placed about bit 0 at the centre inside a dummy ring, with sum
+over grounded metal. The pictures are made by `make pictures` from the layout scripts.
 
 ## Use
 
@@ -86,7 +100,12 @@ Recorded whole-circuit runs at one corner (CORNER=tt by default), each printing 
 | `make release` | half full scale, then -1.2 FS: valid must fall and release must run; sum and mass extremes |
 | `make span` | closed-loop readings at -0.8 and +0.8 FS |
 
-`make corners`, `make core` and `make sweep` are not built yet and say so.
+| `make core` | the drawn cells: DRC, LVS, extraction and their rows on the extracted netlists |
+| `make corners` | calibration and closed loop at ss and ff, calibration on ten mismatch seeds (hours on 4 cores; JOBS sets the count) |
+| `make crossed` | each block's shortest deck at four crossed corners |
+| `make pictures` | the layout pictures in doc/ |
+
+`make sweep` is not built yet and says so.
 
 ## Tools
 
@@ -94,6 +113,8 @@ Recorded whole-circuit runs at one corner (CORNER=tt by default), each printing 
 |---|---|
 | ngspice 45 with XSPICE d_cosim | every simulation |
 | OpenVAF | compiles the bench sensor (sensor/sensor.va) |
+| KLayout with the kit's PCells | draws the charge amplifier and the trim DAC (layout/) |
+| Magic and netgen | extraction and LVS, run by signoff |
 | Verilator | builds the control logic into the library that d_cosim loads (ngspice's vlnggen) |
 | signoff | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
 | Python 3 with numpy, scipy and pytest | measurement code and its tests (requirements.txt) |
@@ -106,12 +127,14 @@ Recorded whole-circuit runs at one corner (CORNER=tt by default), each printing 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top level silpend.spice |
+| layout/ | the layout scripts of the charge amplifier and the trim DAC |
 | rtl/ | silpend_ctrl, its phase windows and its d_cosim wrapper |
 | sensor/ | the Verilog-A bench sensor |
 | benches/ | ngspice decks: the signoff benches and the block decks |
 | silpend/ | measurement code |
 | scripts/ | the gm/ID table generator, the hand-run deck helper, the frame timer and the compensator deck's generator |
-| signoff/ | the configuration, the locked limits and the open items (signoff/pending) |
+| signoff/ | the configurations (the whole circuit and the two drawn cells), the locked limits and the open items (signoff/pending) |
+| tests/ | tests of the measurement code, their inputs (cases/) and the planted faults (faults/) |
 | doc/ | design review and design notes |
 
 ## Open items
@@ -119,7 +142,8 @@ Recorded whole-circuit runs at one corner (CORNER=tt by default), each printing 
 Every row, part and planted fault that is not met or not built yet is listed with its reason in
 signoff/pending, which `make test` prints. The main ones are the frame cost (and with it the
 calibration rows in CI), the real-number loop model (and with it the overshoot, settling,
-nonlinearity and model-agreement rows), the logic bench and its OpenROAD flow, the corner and
-mismatch sweeps as make targets, the drawn charge amplifier and trim DAC, and the planted faults.
+nonlinearity and model-agreement rows), the logic bench and its OpenROAD flow, the stops at ss,
+the runs of `make corners`, and two of the four planted faults. Three crossed corners failed a
+block deck (design notes, "Crossed corners").
 The compensator's D branch is not settled at tick 7.5 with the input's real impedance, which at ss
 turns its dc gain negative on the block deck (design notes).
