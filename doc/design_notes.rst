@@ -274,7 +274,9 @@ limiting, so nothing clips such a step.
   calibration deck ran to its end at ss for the first time: cal_time 117.73 us, code 21, and the
   readouts not settled (trimmed windows -1.24 and -0.29% FS, 2.15% FS rms over the last 20 frames;
   untrimmed mean +3.08% FS). vcm was 17.1 mV from its final value at frame 16. The closed-loop deck at
-  ss with Gear passed 320 us without a stop. Gear costs about a third more time at tt (the
+  ss with Gear ran to its end as well: 48.07% FS on the mean of the last 40 frames (row balance: 45
+  to 52% FS), a per-frame spread of 8.9% FS, 2.00 mW, valid high and the mass at -10.4 nm at the
+  end, and sum and the mass down to -0.32 and -0.34 V. Gear costs about a third more time at tt (the
   closed-loop deck at tt reached 324 us in the time the trapezoidal run needed for 439 us), which
   CI's time cannot carry, so the decks keep the damped trapezoidal rule and ss stays open.
 
@@ -601,3 +603,14 @@ mW, ended with the mass at -23.2 nm and valid high, and sum and the mass went do
 The other calibration runs (tt, ff and the ten seeds) ran without a stop until CI's limit of 30
 minutes a run. The start-up row was met in all six runs (25.2 to 32.1 us). So R1 is cured at tt and
 ff on the closed-loop deck, and not at ss.
+
+The CI run with the drawn cells (.ci/run on a clean clone of 3c713c4 with an empty HOME, 8 cores and
+one other run on the machine, 110 minutes, 6,263 s of them in the whole circuit's spec check; exit
+0) ended in SIGNOFF PASS for signoff/chargeamp.toml and signoff/trimdac.toml, both planted faults
+caught, and SIGNOFF OPEN for signoff/silpend.toml with 7 of 20 spec items passed. The closed-loop
+deck read 48.73% FS at tt (spread 10.8% FS, 2.47 mW, valid high) and 50.09% FS at ff (spread 15.6%
+FS, 2.97 mW, valid high, sum and the mass down to -0.15 and -0.17 V); at ss ngspice stopped it at
+13.05 us. No calibration run stopped in ngspice within its 15 minutes, ss included. The closed-loop
+runs at tt and ff bound the time. On 2 cores the same run would need about 3.5 hours: about 195
+core-minutes of calibration runs, two closed-loop runs of about 95 minutes each and some 10 minutes
+of block decks.

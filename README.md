@@ -36,38 +36,38 @@ req latch) or that must act without the logic (the actuators' 0 V holds and watc
 ## Results
 
 The charge amplifier and the trim DAC are drawn (layout/), and every bench of the whole circuit
-runs them from their extracted netlists; the other cells are schematics. The limits are the
-specification's. Rows marked CI come from `signoff run` on each configuration in signoff/ in
-.ci/run on a clean clone (commit 4ff9137 for the whole circuit, before the cells were drawn);
-the others name the deck or run that made them.
+runs them from their extracted netlists, with parallel units merged; the other cells are
+schematics. The limits are the specification's. Rows marked CI come from `signoff run` on each
+configuration in signoff/ in .ci/run on a clean clone of commit 3c713c4; the others name the deck or
+run that made them.
 
 | Row | Limit | Figure | Where | Source and run |
 |---|---|---|---|---|
-| Closed-loop reading at half full scale | 47 to 51% FS at tt | 48.89% FS, met (mean of the last 40 of 100 frames; see below) | tt | schematic, CI |
-| Closed-loop reading at every corner | 45 to 52% FS | tt 48.89%, ff 50.15%; not measured at ss, where ngspice stops the deck at 55.0 us | tt, ss, ff | schematic, CI |
-| Power from vdd and vact (the bench's 10 uA reference current is not counted) | at most 3.6 mW | 2.47 mW (2.97 mW at ff, printed) | tt | schematic, CI |
-| Calibration time | at most 200 us | 117.7 us (code 21); not measured in CI | tt | schematic, calibration deck by hand |
-| Offset after trim | at most 0.5% FS | not settled: last two 6-frame windows +0.47 and -0.43% FS, 2.5% FS rms over the last 12 frames | tt | schematic, calibration deck by hand |
+| Closed-loop reading at half full scale | 47 to 51% FS at tt | 48.73% FS, met (mean of the last 40 of 100 frames; see below) | tt | drawn cells extracted, others schematic; CI |
+| Closed-loop reading at every corner | 45 to 52% FS | tt 48.73%, ff 50.09%; in CI ngspice stops the deck at ss at 13.1 us; by hand with Gear's method 48.07% at ss | tt, ss, ff | CI; ss by hand (schematic cells) |
+| Power from vdd and vact (the bench's 10 uA reference current is not counted) | at most 3.6 mW | 2.47 mW (2.97 mW at ff, printed) | tt | CI |
+| Calibration time | at most 200 us | 117.7 us (code 21) at tt and 117.73 us (code 21) at ss; not measured in CI | tt, ss | schematic, calibration deck by hand |
+| Offset after trim | at most 0.5% FS | not settled: last two 6-frame windows +0.47 and -0.43% FS at tt, -1.24 and -0.29% FS at ss | tt, ss | schematic, calibration deck by hand |
 | Offset before trim (printed) | | not settled: last two 6-frame windows +0.80 and +0.22% FS | tt | schematic, calibration deck by hand |
-| Start-up of bias and self-biased blocks | at most 62.5 us | 25.2 to 32.1 us | every corner at -20 and 85 C | schematic, CI |
-| Trim DAC step at 3.0 V actuation | at most 0.8% FS | 0.0460 to 0.0466% FS | tt, ss, ff | extracted, signoff run of signoff/trimdac.toml |
-| Charge-amplifier OTA phase margin, switched load | at least 55 deg | 83.06 to 92.21 deg | every corner at -20 and 85 C | extracted, signoff run of signoff/chargeamp.toml |
+| Start-up of bias and self-biased blocks | at most 62.5 us | 25.2 to 32.1 us | every corner at -20 and 85 C | CI |
+| Trim DAC step at 3.0 V actuation | at most 0.8% FS | 0.0460 to 0.0466% FS | tt, ss, ff | extracted; CI, in both signoff/trimdac.toml and signoff/silpend.toml |
+| Charge-amplifier OTA phase margin, switched load | at least 55 deg | 83.06 to 92.21 deg (83.26 to 92.33 with units merged) | every corner at -20 and 85 C | extracted; CI, signoff/chargeamp.toml (signoff/silpend.toml) |
 | Compensator OTA phase margin, lowest of its states | at least 55 deg | 63.4 to 79.7 deg | every corner at -20 and 85 C | schematic, CI |
-| Dynamic range in 200 Hz (estimate from .noise with sampled folding, Brownian noise excluded) | at least 86 dB | 111.5 to 124.0 dB | every corner at -20 and 85 C | schematic, CI |
+| Dynamic range in 200 Hz (estimate from .noise with sampled folding, Brownian noise excluded) | at least 86 dB | 110.9 to 122.5 dB | every corner at -20 and 85 C | charge amplifier and trim DAC extracted; CI |
 | Overshoot, settling, nonlinearity, model agreement | | not built | | the real-number model is not built yet |
 
-With 40 pF of cap_cmim on vcm in the bias cell, the closed-loop deck at tt (CI, and the same
-figures by hand with scripts/devsim.py) read 48.89% FS on the mean of the last 40 frames, held the mass
-at -25.4 nm from frame 20 on and kept valid high from frame 17 to the end. The per-frame reading
-still alternates between 43.0 and 55.7% FS over those frames, and across the actuator's enable the
-mass and sum dip to -0.26 and -0.24 V for about 10 ns (design notes, "State changes"). The
-compensator's D branch is not settled at tick 7.5 (benches/compensator_block.sp).
+The closed-loop deck at tt (CI, and the same figures by hand with scripts/devsim.py) read 48.73% FS
+on the mean of the last 40 frames, ended with the mass at -25.5 nm and valid high, and drew 2.47 mW.
+The per-frame reading still spreads over 10.8% FS in those frames (15.6% at ff), and across the
+actuator's enable the mass and sum dip to -0.26 and -0.24 V for about 10 ns (design notes, "State
+changes"). The compensator's D branch is not settled at tick 7.5 (benches/compensator_block.sp).
 
 A whole-circuit frame costs about 42 s on one ngspice thread at tt in the settle state and 54 s in
-the run state (make timed; design notes, "Gates and phases"), against the 12 s that the plan set.
-The closed-loop deck therefore takes about 100 minutes a run, and CI stops each calibration run
-after 15 minutes so that the closed-loop runs keep the cores; the calibration rows stay open in signoff/pending
-until the frame is cheaper.
+the run state (make timed, before the cells were drawn; design notes, "Gates and phases"), against
+the 12 s that the plan set. The closed-loop deck therefore takes about 100 minutes a run, and CI
+stops each calibration run after 15 minutes so that the closed-loop runs keep the cores; the
+calibration rows stay open in signoff/pending until the frame is cheaper. The CI run took 110
+minutes on 8 cores.
 
 ## Drawn core
 
