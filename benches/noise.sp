@@ -41,6 +41,7 @@ xload2 vx 0 cap_cmim w=58u l=58u
 * the inductor holds sum at vcmi + vos and vx near vcmr, as in the sense phase, and is open at the
 * frequencies of interest; a resistor from vx to sum put vx at vcmi, where the output cascode
 * leaves saturation at ff
+* 0.3 V is the design's vcmi
 vshift vx shifted {vdd/2 - 0.3}
 lhold shifted sum 1e6
 

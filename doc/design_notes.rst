@@ -253,7 +253,7 @@ The stop at ss
 At ss the calibration deck stopped at 8.418 us, in the first frames of the settle state, and it
 stopped there again on every rerun, which made it a fast reproducer (about 2.5 minutes). A
 Verilog-A probe that prints node voltages at every Newton iteration (tool notes, "Whole-circuit
-runs") showed the mechanism: the comparator's ramp crossing drove stage3 down 0.14 V in the last
+runs"; the probe and its deck were scratch files, not kept) showed the mechanism: the comparator's ramp crossing drove stage3 down 0.14 V in the last
 1.3 ns step, and the next step of 2.15 ns had to carry the whole chain at once (cross, pwmgen's end
 gate and req latch, req, the reference actuator's req gate and its hv level shifter). Within ten
 iterations the inner node of the end gate's NMOS stack went to -4.5 V and req to -4.5 V, and the
@@ -266,8 +266,9 @@ limiting, so nothing clips such a step.
   change: delay 8.55 ns at tt and 15.48 ns at ss, span 0.396 and 0.358 V. With it the stack nodes
   stayed near their rails, the divergence moved on to the reference actuator's level shifter (26 V
   on one iterate), and the calibration deck at ss still stopped at 8.418 us; the closed-loop deck at
-  ss stopped at 43.2 us.
-* Single changes on the reproducer with the old pwmgen, run to 20 us: wire loads alone, the stack
+  ss stopped at 43.2 us (both scripts/devsim.py by hand, schematic cells).
+* Single changes on the reproducer with the old pwmgen, run to 20 us (scratch copies of the
+  calibration deck's expanded netlist, not kept): wire loads alone, the stack
   order alone, and Gear's second-order method in place of the damped trapezoidal rule each ran past
   the stop. Each of these is one trajectory.
 * With the new pwmgen and Gear's method (schematic cells, scripts/devsim.py by hand), the

@@ -29,7 +29,9 @@ def inline(path, seen=(), extracted=True):
         if match and not os.path.expandvars(match[1]).startswith(os.environ["PDK_ROOT"]):
             other = (path.parent / match[1]).resolve()
             drawn = ROOT / "build/extracted" / f"{other.stem}.merged.spice"
-            if extracted and other.parent == ROOT / "cells" and drawn.exists():
+            if extracted and other.parent == ROOT / "cells" and (ROOT / "layout" / f"{other.stem}.py").exists():
+                if not drawn.exists():
+                    sys.exit(f"devsim: {drawn.relative_to(ROOT)} is missing; run make build, or give schematic=1")
                 other = drawn
             if other not in seen:
                 lines += inline(other, (*seen, path), extracted)

@@ -46,8 +46,8 @@ run that made them.
 | Closed-loop reading at half full scale | 47 to 51% FS at tt | 48.73% FS, met (mean of the last 40 of 100 frames; see below) | tt | drawn cells extracted, others schematic; CI |
 | Closed-loop reading at every corner | 45 to 52% FS | tt 48.73%, ff 50.09%; in CI ngspice stops the deck at ss at 13.1 us; by hand with Gear's method 48.07% at ss | tt, ss, ff | CI; ss by hand (schematic cells) |
 | Power from vdd and vact (the bench's 10 uA reference current is not counted) | at most 3.6 mW | 2.47 mW (2.97 mW at ff, printed) | tt | CI |
-| Calibration time | at most 200 us | 117.7 us (code 21) at tt and 117.73 us (code 21) at ss; not measured in CI | tt, ss | schematic, calibration deck by hand |
-| Offset after trim | at most 0.5% FS | not settled: last two 6-frame windows +0.47 and -0.43% FS at tt, -1.24 and -0.29% FS at ss | tt, ss | schematic, calibration deck by hand |
+| Calibration time | at most 200 us | 117.7 us (code 21) at tt and 117.73 us (code 21) at ss; not measured in CI | tt, ss | schematic, calibration deck by hand (at ss with Gear's method) |
+| Offset after trim | at most 0.5% FS | not settled: last two 6-frame windows +0.47 and -0.43% FS at tt, -1.24 and -0.29% FS at ss | tt, ss | schematic, calibration deck by hand (at ss with Gear's method) |
 | Offset before trim (printed) | | not settled: last two 6-frame windows +0.80 and +0.22% FS | tt | schematic, calibration deck by hand |
 | Start-up of bias and self-biased blocks | at most 62.5 us | 25.2 to 32.1 us | every corner at -20 and 85 C | CI |
 | Trim DAC step at 3.0 V actuation | at most 0.8% FS | 0.0460 to 0.0466% FS | tt, ss, ff | extracted; CI, in both signoff/trimdac.toml and signoff/silpend.toml |
