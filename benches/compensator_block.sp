@@ -1,9 +1,10 @@
 compensator block: kp, kd, settling at 7.5 and supply current over ten frames
 * written by scripts/compensator_block.py; edit that script, not this deck
 .include ../cells/compensator.spice
-.param vdd=1.2 vact=3.3 rvcm=1k join=12
+.param vdd=1.2 vact=3.3 rvcm=1k join=9
 .param tick=244.140625n frame={16*tick} ea=10m eb=30m
-* frames 0 to 9: e = 0, 0, 0, 0, ea, ea, ea, 0, eb, eb; the d branch is off in 0 to 2, 7 and 8;
+* frames 0 to 10: e = 0, 0, 0, 0, 0, ea, ea, ea, 0, eb, eb; the d branch is off in 0 to 2, 8 and 9;
+* frame 3 is the first with d on, and frame 4 the base of the gains
 * frames 0 to 2 clear the history plates of their operating-point charge
 * the second copy runs the same frames with a sense phase four times longer (3.5 to 21.5),
 * as a settled reference; the d branch joins (hold falls, a read rises) at half tick join
@@ -69,27 +70,31 @@ vhold l_hold 0 pwl(0 {vdd}
 + {64*tick+join*tick/2} {vdd} {64*tick+join*tick/2+200p} 0 {72.5*tick} 0 {72.5*tick+200p} {vdd}
 + {80*tick+join*tick/2} {vdd} {80*tick+join*tick/2+200p} 0 {88.5*tick} 0 {88.5*tick+200p} {vdd}
 + {96*tick+join*tick/2} {vdd} {96*tick+join*tick/2+200p} 0 {104.5*tick} 0 {104.5*tick+200p} {vdd}
-+ {144*tick+join*tick/2} {vdd} {144*tick+join*tick/2+200p} 0 {152.5*tick} 0 {152.5*tick+200p} {vdd})
++ {112*tick+join*tick/2} {vdd} {112*tick+join*tick/2+200p} 0 {120.5*tick} 0 {120.5*tick+200p} {vdd}
++ {160*tick+join*tick/2} {vdd} {160*tick+join*tick/2+200p} 0 {168.5*tick} 0 {168.5*tick+200p} {vdd})
 vhold_b l_hold_b 0 pwl(0 0
 + {48*tick+join*tick/2} 0 {48*tick+join*tick/2+200p} {vdd} {56.5*tick} {vdd} {56.5*tick+200p} 0
 + {64*tick+join*tick/2} 0 {64*tick+join*tick/2+200p} {vdd} {72.5*tick} {vdd} {72.5*tick+200p} 0
 + {80*tick+join*tick/2} 0 {80*tick+join*tick/2+200p} {vdd} {88.5*tick} {vdd} {88.5*tick+200p} 0
 + {96*tick+join*tick/2} 0 {96*tick+join*tick/2+200p} {vdd} {104.5*tick} {vdd} {104.5*tick+200p} 0
-+ {144*tick+join*tick/2} 0 {144*tick+join*tick/2+200p} {vdd} {152.5*tick} {vdd} {152.5*tick+200p} 0)
++ {112*tick+join*tick/2} 0 {112*tick+join*tick/2+200p} {vdd} {120.5*tick} {vdd} {120.5*tick+200p} 0
++ {160*tick+join*tick/2} 0 {160*tick+join*tick/2+200p} {vdd} {168.5*tick} {vdd} {168.5*tick+200p} 0)
 vread_odd l_read_odd 0 pwl(0 0
 + {48*tick+join*tick/2} 0 {48*tick+join*tick/2+200p} {vdd} {56*tick} {vdd} {56*tick+200p} 0
 + {80*tick+join*tick/2} 0 {80*tick+join*tick/2+200p} {vdd} {88*tick} {vdd} {88*tick+200p} 0
-+ {144*tick+join*tick/2} 0 {144*tick+join*tick/2+200p} {vdd} {152*tick} {vdd} {152*tick+200p} 0)
++ {112*tick+join*tick/2} 0 {112*tick+join*tick/2+200p} {vdd} {120*tick} {vdd} {120*tick+200p} 0)
 vread_odd_b l_read_odd_b 0 pwl(0 {vdd}
 + {48*tick+join*tick/2} {vdd} {48*tick+join*tick/2+200p} 0 {56*tick} 0 {56*tick+200p} {vdd}
 + {80*tick+join*tick/2} {vdd} {80*tick+join*tick/2+200p} 0 {88*tick} 0 {88*tick+200p} {vdd}
-+ {144*tick+join*tick/2} {vdd} {144*tick+join*tick/2+200p} 0 {152*tick} 0 {152*tick+200p} {vdd})
++ {112*tick+join*tick/2} {vdd} {112*tick+join*tick/2+200p} 0 {120*tick} 0 {120*tick+200p} {vdd})
 vread_even l_read_even 0 pwl(0 0
 + {64*tick+join*tick/2} 0 {64*tick+join*tick/2+200p} {vdd} {72*tick} {vdd} {72*tick+200p} 0
-+ {96*tick+join*tick/2} 0 {96*tick+join*tick/2+200p} {vdd} {104*tick} {vdd} {104*tick+200p} 0)
++ {96*tick+join*tick/2} 0 {96*tick+join*tick/2+200p} {vdd} {104*tick} {vdd} {104*tick+200p} 0
++ {160*tick+join*tick/2} 0 {160*tick+join*tick/2+200p} {vdd} {168*tick} {vdd} {168*tick+200p} 0)
 vread_even_b l_read_even_b 0 pwl(0 {vdd}
 + {64*tick+join*tick/2} {vdd} {64*tick+join*tick/2+200p} 0 {72*tick} 0 {72*tick+200p} {vdd}
-+ {96*tick+join*tick/2} {vdd} {96*tick+join*tick/2+200p} 0 {104*tick} 0 {104*tick+200p} {vdd})
++ {96*tick+join*tick/2} {vdd} {96*tick+join*tick/2+200p} 0 {104*tick} 0 {104*tick+200p} {vdd}
++ {160*tick+join*tick/2} {vdd} {160*tick+join*tick/2+200p} 0 {168*tick} 0 {168*tick+200p} {vdd})
 vin inideal 0 pwl(0 0.3
 + {3.5*tick} 0.3 {3.5*tick+5n} {vdd/2} {4*tick} {vdd/2} {4*tick+5n} {vdd/2+0}
 + {8*tick} {vdd/2+0} {8*tick+5n} 0.3
@@ -99,18 +104,20 @@ vin inideal 0 pwl(0 0.3
 + {40*tick} {vdd/2+0} {40*tick+5n} 0.3
 + {51.5*tick} 0.3 {51.5*tick+5n} {vdd/2} {52*tick} {vdd/2} {52*tick+5n} {vdd/2+0}
 + {56*tick} {vdd/2+0} {56*tick+5n} 0.3
-+ {67.5*tick} 0.3 {67.5*tick+5n} {vdd/2} {68*tick} {vdd/2} {68*tick+5n} {vdd/2+ea}
-+ {72*tick} {vdd/2+ea} {72*tick+5n} 0.3
++ {67.5*tick} 0.3 {67.5*tick+5n} {vdd/2} {68*tick} {vdd/2} {68*tick+5n} {vdd/2+0}
++ {72*tick} {vdd/2+0} {72*tick+5n} 0.3
 + {83.5*tick} 0.3 {83.5*tick+5n} {vdd/2} {84*tick} {vdd/2} {84*tick+5n} {vdd/2+ea}
 + {88*tick} {vdd/2+ea} {88*tick+5n} 0.3
 + {99.5*tick} 0.3 {99.5*tick+5n} {vdd/2} {100*tick} {vdd/2} {100*tick+5n} {vdd/2+ea}
 + {104*tick} {vdd/2+ea} {104*tick+5n} 0.3
-+ {115.5*tick} 0.3 {115.5*tick+5n} {vdd/2} {116*tick} {vdd/2} {116*tick+5n} {vdd/2+0}
-+ {120*tick} {vdd/2+0} {120*tick+5n} 0.3
-+ {131.5*tick} 0.3 {131.5*tick+5n} {vdd/2} {132*tick} {vdd/2} {132*tick+5n} {vdd/2+eb}
-+ {136*tick} {vdd/2+eb} {136*tick+5n} 0.3
++ {115.5*tick} 0.3 {115.5*tick+5n} {vdd/2} {116*tick} {vdd/2} {116*tick+5n} {vdd/2+ea}
++ {120*tick} {vdd/2+ea} {120*tick+5n} 0.3
++ {131.5*tick} 0.3 {131.5*tick+5n} {vdd/2} {132*tick} {vdd/2} {132*tick+5n} {vdd/2+0}
++ {136*tick} {vdd/2+0} {136*tick+5n} 0.3
 + {147.5*tick} 0.3 {147.5*tick+5n} {vdd/2} {148*tick} {vdd/2} {148*tick+5n} {vdd/2+eb}
-+ {152*tick} {vdd/2+eb} {152*tick+5n} 0.3)
++ {152*tick} {vdd/2+eb} {152*tick+5n} 0.3
++ {163.5*tick} 0.3 {163.5*tick+5n} {vdd/2} {164*tick} {vdd/2} {164*tick+5n} {vdd/2+eb}
++ {168*tick} {vdd/2+eb} {168*tick+5n} 0.3)
 xbuf_reset reset l_reset logic vss sg13g2_buf_4
 xbuf_reset_b reset_b l_reset_b logic vss sg13g2_buf_4
 xbuf_sense sense l_sense logic vss sg13g2_buf_4
@@ -182,27 +189,31 @@ vholdlong l_holdlong 0 pwl(0 {vdd}
 + {107.5*tick+4*join*tick/2} {vdd} {107.5*tick+4*join*tick/2+200p} 0 {140*tick} 0 {140*tick+200p} {vdd}
 + {137.0*tick+4*join*tick/2} {vdd} {137.0*tick+4*join*tick/2+200p} 0 {169.5*tick} 0 {169.5*tick+200p} {vdd}
 + {166.5*tick+4*join*tick/2} {vdd} {166.5*tick+4*join*tick/2+200p} 0 {199*tick} 0 {199*tick+200p} {vdd}
-+ {255.0*tick+4*join*tick/2} {vdd} {255.0*tick+4*join*tick/2+200p} 0 {287.5*tick} 0 {287.5*tick+200p} {vdd})
++ {196.0*tick+4*join*tick/2} {vdd} {196.0*tick+4*join*tick/2+200p} 0 {228.5*tick} 0 {228.5*tick+200p} {vdd}
++ {284.5*tick+4*join*tick/2} {vdd} {284.5*tick+4*join*tick/2+200p} 0 {317*tick} 0 {317*tick+200p} {vdd})
 vhold_blong l_hold_blong 0 pwl(0 0
 + {78.0*tick+4*join*tick/2} 0 {78.0*tick+4*join*tick/2+200p} {vdd} {110.5*tick} {vdd} {110.5*tick+200p} 0
 + {107.5*tick+4*join*tick/2} 0 {107.5*tick+4*join*tick/2+200p} {vdd} {140*tick} {vdd} {140*tick+200p} 0
 + {137.0*tick+4*join*tick/2} 0 {137.0*tick+4*join*tick/2+200p} {vdd} {169.5*tick} {vdd} {169.5*tick+200p} 0
 + {166.5*tick+4*join*tick/2} 0 {166.5*tick+4*join*tick/2+200p} {vdd} {199*tick} {vdd} {199*tick+200p} 0
-+ {255.0*tick+4*join*tick/2} 0 {255.0*tick+4*join*tick/2+200p} {vdd} {287.5*tick} {vdd} {287.5*tick+200p} 0)
++ {196.0*tick+4*join*tick/2} 0 {196.0*tick+4*join*tick/2+200p} {vdd} {228.5*tick} {vdd} {228.5*tick+200p} 0
++ {284.5*tick+4*join*tick/2} 0 {284.5*tick+4*join*tick/2+200p} {vdd} {317*tick} {vdd} {317*tick+200p} 0)
 vread_oddlong l_read_oddlong 0 pwl(0 0
 + {78.0*tick+4*join*tick/2} 0 {78.0*tick+4*join*tick/2+200p} {vdd} {110*tick} {vdd} {110*tick+200p} 0
 + {137.0*tick+4*join*tick/2} 0 {137.0*tick+4*join*tick/2+200p} {vdd} {169*tick} {vdd} {169*tick+200p} 0
-+ {255.0*tick+4*join*tick/2} 0 {255.0*tick+4*join*tick/2+200p} {vdd} {287*tick} {vdd} {287*tick+200p} 0)
++ {196.0*tick+4*join*tick/2} 0 {196.0*tick+4*join*tick/2+200p} {vdd} {228*tick} {vdd} {228*tick+200p} 0)
 vread_odd_blong l_read_odd_blong 0 pwl(0 {vdd}
 + {78.0*tick+4*join*tick/2} {vdd} {78.0*tick+4*join*tick/2+200p} 0 {110*tick} 0 {110*tick+200p} {vdd}
 + {137.0*tick+4*join*tick/2} {vdd} {137.0*tick+4*join*tick/2+200p} 0 {169*tick} 0 {169*tick+200p} {vdd}
-+ {255.0*tick+4*join*tick/2} {vdd} {255.0*tick+4*join*tick/2+200p} 0 {287*tick} 0 {287*tick+200p} {vdd})
++ {196.0*tick+4*join*tick/2} {vdd} {196.0*tick+4*join*tick/2+200p} 0 {228*tick} 0 {228*tick+200p} {vdd})
 vread_evenlong l_read_evenlong 0 pwl(0 0
 + {107.5*tick+4*join*tick/2} 0 {107.5*tick+4*join*tick/2+200p} {vdd} {139.5*tick} {vdd} {139.5*tick+200p} 0
-+ {166.5*tick+4*join*tick/2} 0 {166.5*tick+4*join*tick/2+200p} {vdd} {198.5*tick} {vdd} {198.5*tick+200p} 0)
++ {166.5*tick+4*join*tick/2} 0 {166.5*tick+4*join*tick/2+200p} {vdd} {198.5*tick} {vdd} {198.5*tick+200p} 0
++ {284.5*tick+4*join*tick/2} 0 {284.5*tick+4*join*tick/2+200p} {vdd} {316.5*tick} {vdd} {316.5*tick+200p} 0)
 vread_even_blong l_read_even_blong 0 pwl(0 {vdd}
 + {107.5*tick+4*join*tick/2} {vdd} {107.5*tick+4*join*tick/2+200p} 0 {139.5*tick} 0 {139.5*tick+200p} {vdd}
-+ {166.5*tick+4*join*tick/2} {vdd} {166.5*tick+4*join*tick/2+200p} 0 {198.5*tick} 0 {198.5*tick+200p} {vdd})
++ {166.5*tick+4*join*tick/2} {vdd} {166.5*tick+4*join*tick/2+200p} 0 {198.5*tick} 0 {198.5*tick+200p} {vdd}
++ {284.5*tick+4*join*tick/2} {vdd} {284.5*tick+4*join*tick/2+200p} 0 {316.5*tick} 0 {316.5*tick+200p} {vdd})
 vinlong inideallong 0 pwl(0 0.3
 + {3.5*tick} 0.3 {3.5*tick+5n} {vdd/2} {5.5*tick} {vdd/2} {5.5*tick+5n} {vdd/2+0}
 + {21.5*tick} {vdd/2+0} {21.5*tick+5n} 0.3
@@ -212,18 +223,20 @@ vinlong inideallong 0 pwl(0 0.3
 + {80.5*tick} {vdd/2+0} {80.5*tick+5n} 0.3
 + {92*tick} 0.3 {92*tick+5n} {vdd/2} {94*tick} {vdd/2} {94*tick+5n} {vdd/2+0}
 + {110*tick} {vdd/2+0} {110*tick+5n} 0.3
-+ {121.5*tick} 0.3 {121.5*tick+5n} {vdd/2} {123.5*tick} {vdd/2} {123.5*tick+5n} {vdd/2+ea}
-+ {139.5*tick} {vdd/2+ea} {139.5*tick+5n} 0.3
++ {121.5*tick} 0.3 {121.5*tick+5n} {vdd/2} {123.5*tick} {vdd/2} {123.5*tick+5n} {vdd/2+0}
++ {139.5*tick} {vdd/2+0} {139.5*tick+5n} 0.3
 + {151*tick} 0.3 {151*tick+5n} {vdd/2} {153*tick} {vdd/2} {153*tick+5n} {vdd/2+ea}
 + {169*tick} {vdd/2+ea} {169*tick+5n} 0.3
 + {180.5*tick} 0.3 {180.5*tick+5n} {vdd/2} {182.5*tick} {vdd/2} {182.5*tick+5n} {vdd/2+ea}
 + {198.5*tick} {vdd/2+ea} {198.5*tick+5n} 0.3
-+ {210*tick} 0.3 {210*tick+5n} {vdd/2} {212*tick} {vdd/2} {212*tick+5n} {vdd/2+0}
-+ {228*tick} {vdd/2+0} {228*tick+5n} 0.3
-+ {239.5*tick} 0.3 {239.5*tick+5n} {vdd/2} {241.5*tick} {vdd/2} {241.5*tick+5n} {vdd/2+eb}
-+ {257.5*tick} {vdd/2+eb} {257.5*tick+5n} 0.3
++ {210*tick} 0.3 {210*tick+5n} {vdd/2} {212*tick} {vdd/2} {212*tick+5n} {vdd/2+ea}
++ {228*tick} {vdd/2+ea} {228*tick+5n} 0.3
++ {239.5*tick} 0.3 {239.5*tick+5n} {vdd/2} {241.5*tick} {vdd/2} {241.5*tick+5n} {vdd/2+0}
++ {257.5*tick} {vdd/2+0} {257.5*tick+5n} 0.3
 + {269*tick} 0.3 {269*tick+5n} {vdd/2} {271*tick} {vdd/2} {271*tick+5n} {vdd/2+eb}
-+ {287*tick} {vdd/2+eb} {287*tick+5n} 0.3)
++ {287*tick} {vdd/2+eb} {287*tick+5n} 0.3
++ {298.5*tick} 0.3 {298.5*tick+5n} {vdd/2} {300.5*tick} {vdd/2} {300.5*tick+5n} {vdd/2+eb}
++ {316.5*tick} {vdd/2+eb} {316.5*tick+5n} 0.3)
 xbuf_resetlong resetlong l_resetlong logic vss sg13g2_buf_4
 xbuf_reset_blong reset_blong l_reset_blong logic vss sg13g2_buf_4
 xbuf_senselong senselong l_senselong logic vss sg13g2_buf_4
@@ -273,7 +286,7 @@ cw_track_blong track_blong vss 15f
 cw_forcelong forcelong vss 15f
 cw_force_blong force_blong vss 15f
 .options klu method=trap xmu=0.3 reltol=2e-3 rshunt=1e10 chgtol=1e-17
-.tran 10n 72.0215u
+.tran 10n 79.2236u
 .control
 save v(out) v(outlong) v(vcmideal) i(vdd)
 run
@@ -298,53 +311,59 @@ meas tran after8 find v(out) at=33086.0547n
 meas tran out9 find v(out) at=36986.3047n
 meas tran long9 find v(outlong) at=69579.0781n
 meas tran after9 find v(out) at=36992.3047n
+meas tran out10 find v(out) at=40892.5547n
+meas tran long10 find v(outlong) at=76781.2266n
+meas tran after10 find v(out) at=40898.5547n
 meas tran midrail find v(vcmideal) at=7812.5000n
-meas tran idd avg i(vdd) from=11718.7500n to=39062.5000n
-meas tran out_max max v(out) from=11718.7500n to=39062.5000n
-meas tran out_min min v(out) from=11718.7500n to=39062.5000n
-* each term alone: frame 4 has e(n) = ea, frame 5 adds e(n-1), frame 6 adds e(n-2)
+meas tran idd avg i(vdd) from=11718.7500n to=42968.7500n
+meas tran out_max max v(out) from=11718.7500n to=42968.7500n
+meas tran out_min min v(out) from=11718.7500n to=42968.7500n
+* each term alone: frame 5 has e(n) = ea, frame 6 adds e(n-1), frame 7 adds e(n-2)
 let ea = 10m
 let eb = 30m
-let offset_mv = 1000*(out3-midrail)
-let term0 = (out4-out3)/ea
-let term1 = (out5-out4)/ea
-let term2 = (out6-out5)/ea
+let offset_mv = 1000*(out4-midrail)
+* the first frame with d on after frames with d off, against a later one at the same e
+let d_on_kick_mv = 1000*(out3-out4)
+let term0 = (out5-out4)/ea
+let term1 = (out6-out5)/ea
+let term2 = (out7-out6)/ea
 let kd = -term1/2
-let kp = (out6-out3)/ea
+let kp = (out7-out4)/ea
 * the same from the copy with the long sense, settled
-let kp_settled = (long6-long3)/ea
-let kd_settled = -(long5-long4)/(2*ea)
+let kp_settled = (long7-long4)/ea
+let kd_settled = -(long6-long5)/(2*ea)
 * kd again from the first and last terms, as a check of the 1.5 : -2 : 0.5 shape
 let kd_first = (term0-kp)/1.5
 let kd_last = 2*term2
-* d off: frame 7 at e = 0, frame 8 at eb
-let kp_doff = (out8-out7)/eb
-let offset_doff_mv = 1000*(out7-midrail)
-* d back on in frame 9 with e(n-1) = eb sampled while it was off: the history is right
+* d off: frame 8 at e = 0, frame 9 at eb
+let kp_doff = (out9-out8)/eb
+let offset_doff_mv = 1000*(out8-midrail)
+* d back on in frame 10 with e(n-1) = eb sampled while it was off: the history is right
 * if out moves by (term0 + term1) eb
-let return_error_mv = 1000*(out9-out3-(term0+term1)*eb)
+let return_error_mv = 1000*(out10-out4-(term0+term1)*eb)
 let settle = vector(7)
-let settle[0] = abs(out3-long3)
+let settle[0] = abs(out4-long4)
+let settle[1] = abs(out5-long5)
+let settle[2] = abs(out6-long6)
+let settle[3] = abs(out7-long7)
+let settle[4] = abs(out8-long8)
+let settle[5] = abs(out9-long9)
+let settle[6] = abs(out10-long10)
 let kick3 = abs(after3-out3)
-let settle[1] = abs(out4-long4)
 let kick4 = abs(after4-out4)
-let settle[2] = abs(out5-long5)
 let kick5 = abs(after5-out5)
-let settle[3] = abs(out6-long6)
 let kick6 = abs(after6-out6)
-let settle[4] = abs(out7-long7)
 let kick7 = abs(after7-out7)
-let settle[5] = abs(out8-long8)
 let kick8 = abs(after8-out8)
-let settle[6] = abs(out9-long9)
 let kick9 = abs(after9-out9)
+let kick10 = abs(after10-out10)
 let settle_error_mv = 1000*vecmax(settle)
 let steps = vector(2)
-let steps[0] = abs(long4-long3)
-let steps[1] = abs(long9-long3)
+let steps[0] = abs(long5-long4)
+let steps[1] = abs(long10-long4)
 let step_mv = 1000*vecmax(steps)
 let settle_error_pct = 100*settle_error_mv/step_mv
-let kicks = vector(7)
+let kicks = vector(8)
 let kicks[0] = kick3
 let kicks[1] = kick4
 let kicks[2] = kick5
@@ -352,12 +371,13 @@ let kicks[3] = kick6
 let kicks[4] = kick7
 let kicks[5] = kick8
 let kicks[6] = kick9
+let kicks[7] = kick10
 let kick_7p5_mv = 1000*vecmax(kicks)
 let idd_ua = -1e6*idd
 let out_max_v = out_max
 let out_min_v = out_min
-print out3 out4 out5 out6 out7 out8 out9
-print long3 long4 long5 long6 long7 long8 long9
+print out3 out4 out5 out6 out7 out8 out9 out10
+print long3 long4 long5 long6 long7 long8 long9 long10
 print kp
 print kd
 print kp_settled
@@ -369,6 +389,7 @@ print term1
 print term2
 print kp_doff
 print offset_mv
+print d_on_kick_mv
 print offset_doff_mv
 print return_error_mv
 print settle_error_mv

@@ -73,7 +73,7 @@ xproportional sum pbottom cap_cmim w=5.7u l=5.7u
 xpin pbottom in sense sense_b vdd vss compensator_switch wn=1u wp=2u
 xpvcm pbottom vcm reset reset_b vdd vss compensator_switch wn=1u wp=2u
 
-* d branch on e(n), from 6.0 to 8.0
+* d branch on e(n), from 4.5 to 8.0
 xderivative sum dbottom cap_cmim w=49.4u l=49.4u
 * 3.7 pf: kp + 1.5 kd = 24.8 on e(n); sets the run dc gain to kp, 0.80 settled
 xdineven dbottom in read_even read_even_b vdd vss compensator_switch wn=4u wp=8u

@@ -53,13 +53,26 @@ Compensator
   * The settled D-on dc gain came out 0.90. The D capacitor was trimmed to give 0.80
     (benches/compensator_block.sp, kp_settled, tt).
 
-* Open: with the D branch on, the output is not settled at tick 7.5. The D capacitor's bottom plate
-  joins the input at tick 6 and draws about Cd e from the charge amplifier, whose recovery is not
-  complete 1.5 ticks later. benches/compensator_block.sp (input through 10 kohm) gives a settling
-  error of 11.6% of the step at tt and 14.2% at ss, and the sum of the three e coefficients at 7.5,
-  the compensator's dc gain, is 0.65 at tt and -0.31 at ss, where 0.80 is intended. A negative dc
-  gain turns the electrostatic feedback positive at dc, so the ss corner needs a fix before the
-  corners are closed: an earlier join, a stiffer input, or a D branch whose capacitor holds e(n-1).
+* With the D branch on, the output was not settled at tick 7.5. The D capacitor's bottom plate
+  joined the input at tick 6 and drew about Cd e from the charge amplifier, whose recovery was not
+  complete 1.5 ticks later: benches/compensator_block.sp (input through 10 kohm) gave a settling
+  error of 11.6% of the step at tt and 14.2% at ss, and a dc gain at 7.5 of 0.65 at tt and -0.31 at
+  ss, where 0.80 is intended. The join now comes at tick 4.5, half a tick after sense, so that the
+  charge amplifier restores the draw together with its own sense step. A join at 4.0 settles as
+  well but rails out for a moment (0.03 V at tt), because the input is still recovering from the
+  reset release at 3.5. Runs of the block deck by hand (scripts/devsim.py), join at half ticks 8 to
+  12, gave a settling error at tt of 2.9, 2.9, 3.7, 5.8 and 11.6% of the step, and at ss of 4.3,
+  4.4, 5.8, 8.9 and 14.2%.
+* Most of the -0.31 at ss was not settling but a kick of the first frame with D on after frames
+  with it off: at ss, with e held at zero, that frame's output sits 15.6 mV above the following ones,
+  which agree within 0.1 mV (scratch copy of the block deck with e at zero for nine frames with D on;
+  at tt the frames agree within 0.9 mV). The deck now has two frames with D on before the step, takes
+  its gains from the second, and prints the kick as d_on_kick_mv. With the join at 4.5 (block deck by
+  hand): Kp at 7.5 0.78 tt, 0.97 ss, 1.05 ff against 0.79, 0.78 and 0.80 settled; Kd 16.0, 15.9, 16.0;
+  settling error 3.0, 4.2 and 4.8% of the step; d_on_kick_mv -0.03, 16.4 and 2.5. Kp at 7.5 is the
+  small sum of three large terms (24.8, -32.1, 8.0), so 1% on the first term moves it by 0.25. The
+  kick lands once after each swap, release or search, in the first frame that the D branch is on; its
+  cause was not found.
 * The history capacitors return signal charge through vcm. With the bias cell's 25 kohm vcm the
   block deck's D-on gain collapses, so the deck uses 1 kohm (parameter rvcm). In the whole circuit
   vcm sat 25.8 mV above its frame-16 value at the instant cal_bypass rose (calibration run at tt by
@@ -457,7 +470,9 @@ Crossed corners
 `make crossed` (scripts/crossed.py) runs each block's shortest deck once at four crossings that
 the specification's ranges allow and the locked corners do not visit. The table below comes from
 that script on the schematic cells of commit c41bbf1 (before the cells were drawn), 40 runs in
-17.6 minutes with two at a time, plus the same decks at ss and ff for comparison. Where a deck never
+17.6 minutes with two at a time, plus the same decks at ss and ff for comparison. The compensator
+rows with the join at 4.5 come from the same script on the changed block deck (4 runs in 7.3
+minutes) and scripts/devsim.py by hand at ss and ff. Where a deck never
 uses vact, its ss_cold_highvact figures are the ss figures.
 
 .. list-table::
@@ -495,7 +510,7 @@ uses vact, its ss_cold_highvact figures are the ss figures.
      - 67.6
      - 79.7
      - 63.6
-   * - compensator_block kp at the 7.5 sample, settled
+   * - compensator_block kp at the 7.5 sample, settled (join at 6.0)
      - about 0.8
      - -0.314, 0.797
      - 0.621, 0.800
@@ -503,7 +518,7 @@ uses vact, its ss_cold_highvact figures are the ss figures.
      - 0.569, 0.796
      - -0.314, 0.797
      - 0.653, 0.800
-   * - compensator_block settle_error_pct
+   * - compensator_block settle_error_pct (join at 6.0)
      - settled by tick 8
      - 14.2
      - 10.3
@@ -511,6 +526,30 @@ uses vact, its ss_cold_highvact figures are the ss figures.
      - 15.3
      - 14.2
      - 11.5
+   * - compensator_block kp at the 7.5 sample, settled (join at 4.5, second frame with D on)
+     - about 0.8
+     - 0.970, 0.785
+     - 0.782, 0.786
+     - 0.837, 0.788
+     - 0.765, 0.793
+     - 0.970, 0.785
+     - 1.048, 0.797
+   * - compensator_block settle_error_pct (join at 4.5)
+     - settled by tick 8
+     - 4.2
+     - 3.2
+     - 3.5
+     - 3.3
+     - 4.2
+     - 4.8
+   * - compensator_block d_on_kick_mv (join at 4.5)
+     -
+     - 16.4
+     - -0.07
+     - 3.8
+     - -0.03
+     - 16.4
+     - 2.5
    * - pwmgen_block span_v, delay_ns
      - about 0.4 V, at most 20 ns
      - 0.358, 16.8
@@ -563,9 +602,11 @@ What failed there:
   after the last sense edge against 6.59 us at ff, so it still holds 0.324 V at 10 us. The timer is
   an rppd chain into a MIM capacitor, both at their slow end with wcs passives; that is the likely
   cause, not yet checked.
-* The compensator's Kp at the tick-7.5 sample misses at every corner, crossed or locked (-0.31 at
-  ss, 0.57 to 0.67 elsewhere, 10 to 15% of the step unsettled). This is the D branch not settled by
-  7.5 noted under Compensator.
+* The compensator's Kp at the tick-7.5 sample missed at every corner, crossed or locked (-0.31 at
+  ss, 0.57 to 0.67 elsewhere, 10 to 15% of the step unsettled): the D branch was not settled by 7.5.
+  Mended in part (Compensator): with the join at 4.5, Kp at 7.5 is 0.77 to 1.05 and 3.2 to 4.8% of
+  the step is unsettled, at every corner and crossing; the first frame with D on kicks out by 16.4
+  mV at ss.
 * The noise deck's sensitivity at the ff-process corners was 4.5 to 11 times below the trim deck's
   transient slope (0.83 to 1.69 against 6.3 to 7.7 mV/nm), while it agreed within 0.1% at the ss
   corners. Its dc path, a resistor from vx to sum, put vx at vcmi instead of near vcmr, where the

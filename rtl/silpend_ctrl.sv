@@ -110,18 +110,20 @@ module silpend_ctrl #(
 
     silpend_phase #(.RISE(17), .FALL(7)) reset_window (.clk, .reset_n(en), .running, .tick, .next_tick, .phase(w_reset));
     silpend_phase #(.RISE(8), .FALL(16)) comp_sense_window (.clk, .reset_n(en), .running, .tick, .next_tick, .phase(w_comp_sense));
-    silpend_phase #(.RISE(12), .FALL(17)) join_window (.clk, .reset_n(en), .running, .tick, .next_tick, .phase(w_join));
+    silpend_phase #(.RISE(9), .FALL(17)) join_window (.clk, .reset_n(en), .running, .tick, .next_tick, .phase(w_join));
     silpend_phase #(.RISE(1), .FALL(15)) sample_window (.clk, .reset_n(en), .running, .tick, .next_tick, .phase(w_sample));
     silpend_phase #(.RISE(1), .FALL(6)) merge_window (.clk, .reset_n(en), .running, .tick, .next_tick, .phase(w_merge));
-    silpend_phase #(.RISE(12), .FALL(16)) read_window (.clk, .reset_n(en), .running, .tick, .next_tick, .phase(w_read));
+    silpend_phase #(.RISE(9), .FALL(16)) read_window (.clk, .reset_n(en), .running, .tick, .next_tick, .phase(w_read));
     silpend_phase #(.RISE(8), .FALL(15)) pwm_sense_window (.clk, .reset_n(en), .running, .tick, .next_tick, .phase(w_pwm_sense));
     silpend_phase #(.RISE(15), .FALL(0)) hold_window (.clk, .reset_n(en), .running, .tick, .next_tick, .phase(w_hold));
     silpend_phase #(.RISE(16), .FALL(0)) force_window (.clk, .reset_n(en), .running, .tick, .next_tick, .phase(w_force));
     silpend_phase #(.RISE(8), .FALL(0)) count_window (.clk, .reset_n(en), .running, .tick, .next_tick, .phase(w_count));
 
-    // compensator: in reset for the ramp frames; the d branch joins sum at tick 6 (hold falls, a read
-    // phase rises) in frames with d on; the two history groups take turns by frame parity, and
-    // parity moves at the frame end, before the phases that it selects
+    // compensator: in reset for the ramp frames; the d branch joins sum at tick 4.5 (hold falls, a read
+    // phase rises) in frames with d on, so that the charge amplifier restores the d capacitor's draw
+    // with the sense step, and half a tick after sense so that out does not rail; the two history
+    // groups take turns by frame parity, and parity moves at the frame end, before the phases that
+    // it selects
     assign comp_reset = !active || w_reset;
     assign comp_sense = active && w_comp_sense;
     assign comp_hold = !(active && !d_off && w_join);

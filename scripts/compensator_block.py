@@ -6,7 +6,8 @@ from pathlib import Path
 
 A, B = "10m", "30m"
 # e per frame and whether the d branch is on
-frames = [("0", 0), ("0", 0), ("0", 0), ("0", 1), ("ea", 1), ("ea", 1), ("ea", 1), ("0", 0), ("eb", 0), ("eb", 1)]
+frames = [("0", 0), ("0", 0), ("0", 0), ("0", 1), ("0", 1), ("ea", 1), ("ea", 1), ("ea", 1), ("0", 0), ("eb", 0),
+          ("eb", 1)]
 N = len(frames)
 
 def sense_time(t, stretch):
@@ -123,9 +124,10 @@ def instance(suffix, supply):
 L = ["compensator block: kp, kd, settling at 7.5 and supply current over ten frames",
      "* written by scripts/compensator_block.py; edit that script, not this deck",
      ".include ../cells/compensator.spice",
-     ".param vdd=1.2 vact=3.3 rvcm=1k join=12",
+     ".param vdd=1.2 vact=3.3 rvcm=1k join=9",
      f".param tick=244.140625n frame={{16*tick}} ea={A} eb={B}",
-     "* frames 0 to 9: e = 0, 0, 0, 0, ea, ea, ea, 0, eb, eb; the d branch is off in 0 to 2, 7 and 8;",
+     "* frames 0 to 10: e = 0, 0, 0, 0, 0, ea, ea, ea, 0, eb, eb; the d branch is off in 0 to 2, 8 and 9;",
+     "* frame 3 is the first with d on, and frame 4 the base of the gains",
      "* frames 0 to 2 clear the history plates of their operating-point charge",
      "* the second copy runs the same frames with a sense phase four times longer (3.5 to 21.5),",
      "* as a settled reference; the d branch joins (hold falls, a read rises) at half tick join",
@@ -168,37 +170,41 @@ L.append(f"meas tran idd avg i(vdd) from={t(3*frame)} to={t(N*frame)}")
 L.append(f"meas tran out_max max v(out) from={t(3*frame)} to={t(N*frame)}")
 L.append(f"meas tran out_min min v(out) from={t(3*frame)} to={t(N*frame)}")
 L += [
-    "* each term alone: frame 4 has e(n) = ea, frame 5 adds e(n-1), frame 6 adds e(n-2)",
+    "* each term alone: frame 5 has e(n) = ea, frame 6 adds e(n-1), frame 7 adds e(n-2)",
     "let ea = 10m",
     "let eb = 30m",
-    "let offset_mv = 1000*(out3-midrail)",
-    "let term0 = (out4-out3)/ea",
-    "let term1 = (out5-out4)/ea",
-    "let term2 = (out6-out5)/ea",
+    "let offset_mv = 1000*(out4-midrail)",
+    "* the first frame with d on after frames with d off, against a later one at the same e",
+    "let d_on_kick_mv = 1000*(out3-out4)",
+    "let term0 = (out5-out4)/ea",
+    "let term1 = (out6-out5)/ea",
+    "let term2 = (out7-out6)/ea",
     "let kd = -term1/2",
-    "let kp = (out6-out3)/ea",
+    "let kp = (out7-out4)/ea",
     "* the same from the copy with the long sense, settled",
-    "let kp_settled = (long6-long3)/ea",
-    "let kd_settled = -(long5-long4)/(2*ea)",
+    "let kp_settled = (long7-long4)/ea",
+    "let kd_settled = -(long6-long5)/(2*ea)",
     "* kd again from the first and last terms, as a check of the 1.5 : -2 : 0.5 shape",
     "let kd_first = (term0-kp)/1.5",
     "let kd_last = 2*term2",
-    "* d off: frame 7 at e = 0, frame 8 at eb",
-    "let kp_doff = (out8-out7)/eb",
-    "let offset_doff_mv = 1000*(out7-midrail)",
-    "* d back on in frame 9 with e(n-1) = eb sampled while it was off: the history is right",
+    "* d off: frame 8 at e = 0, frame 9 at eb",
+    "let kp_doff = (out9-out8)/eb",
+    "let offset_doff_mv = 1000*(out8-midrail)",
+    "* d back on in frame 10 with e(n-1) = eb sampled while it was off: the history is right",
     "* if out moves by (term0 + term1) eb",
-    "let return_error_mv = 1000*(out9-out3-(term0+term1)*eb)",
+    "let return_error_mv = 1000*(out10-out4-(term0+term1)*eb)",
 ]
 
-L.append(f"let settle = vector({N-3})")
-for i, k in enumerate(range(3, N)):
+# frame 3 carries the first-frame kick, printed on its own
+L.append(f"let settle = vector({N-4})")
+for i, k in enumerate(range(4, N)):
     L.append(f"let settle[{i}] = abs(out{k}-long{k})")
+for k in range(3, N):
     L.append(f"let kick{k} = abs(after{k}-out{k})")
 L += ["let settle_error_mv = 1000*vecmax(settle)",
       "let steps = vector(2)",
-      "let steps[0] = abs(long4-long3)",
-      "let steps[1] = abs(long9-long3)",
+      "let steps[0] = abs(long5-long4)",
+      "let steps[1] = abs(long10-long4)",
       "let step_mv = 1000*vecmax(steps)",
       "let settle_error_pct = 100*settle_error_mv/step_mv"]
 L.append(f"let kicks = vector({N-3})")
@@ -210,7 +216,7 @@ L += ["let kick_7p5_mv = 1000*vecmax(kicks)",
       "let out_min_v = out_min"]
 L.append("print " + " ".join(f"out{k}" for k in range(3, N)))
 L.append("print " + " ".join(f"long{k}" for k in range(3, N)))
-for name in ["kp", "kd", "kp_settled", "kd_settled", "kd_first", "kd_last", "term0", "term1", "term2", "kp_doff", "offset_mv",
+for name in ["kp", "kd", "kp_settled", "kd_settled", "kd_first", "kd_last", "term0", "term1", "term2", "kp_doff", "offset_mv", "d_on_kick_mv",
              "offset_doff_mv", "return_error_mv", "settle_error_mv", "settle_error_pct", "kick_7p5_mv",
              "out_max_v", "out_min_v", "idd_ua"]:
     L.append(f"print {name}")
