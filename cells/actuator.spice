@@ -21,24 +21,33 @@ xenshift_n2 onb en vss vss sg13_hv_nmos w=4u l=0.45u
 xenshift_hold on missing vss vss sg13_hv_nmos w=1u l=0.45u
 
 * watchdog: a sense edge empties the timer while a2 is already high and late still high,
-* and the rppd refills it toward vact; alive falls near 0.73 vact, about 7 us after the last edge
+* and the rppd refills it toward vact; alive falls near half of vact, 5.8 to 8.7 us after the
+* last edge over the corners, since the timer and the trip both scale with vact and only the rc moves
 xwindow_early timer a2 window vss sg13_hv_nmos w=20u l=0.45u
 xwindow_late window late vss vss sg13_hv_nmos w=20u l=0.45u
 xlate_r b2 late vss rppd w=0.5u l=20u ; 10 kohm
 xlate_cap late vss cap_cmim w=18u l=18u ; 0.5 pf, so the window lasts about 8 ns
 xtimer_cap timer vss cap_cmim w=52u l=52u ; 4 pf
 xtimer_feed timer_top onb vact vact sg13_hv_pmos w=1u l=0.4u ; off while en is low, so no idle current
-xtimer_r1 timer_top timer_1 vss rppd w=0.5u l=337u ; 1.37 megohm in eight parts, tau 5.5 us
-xtimer_r2 timer_1 timer_2 vss rppd w=0.5u l=337u
-xtimer_r3 timer_2 timer_3 vss rppd w=0.5u l=337u
-xtimer_r4 timer_3 timer_4 vss rppd w=0.5u l=337u
-xtimer_r5 timer_4 timer_5 vss rppd w=0.5u l=337u
-xtimer_r6 timer_5 timer_6 vss rppd w=0.5u l=337u
-xtimer_r7 timer_6 timer_7 vss rppd w=0.5u l=337u
-xtimer_r8 timer_7 timer vss rppd w=0.5u l=337u
+xtimer_r1 timer_top timer_1 vss rppd w=0.5u l=300u ; 2.47 megohm in sixteen parts, tau 10 us
+xtimer_r2 timer_1 timer_2 vss rppd w=0.5u l=300u
+xtimer_r3 timer_2 timer_3 vss rppd w=0.5u l=300u
+xtimer_r4 timer_3 timer_4 vss rppd w=0.5u l=300u
+xtimer_r5 timer_4 timer_5 vss rppd w=0.5u l=300u
+xtimer_r6 timer_5 timer_6 vss rppd w=0.5u l=300u
+xtimer_r7 timer_6 timer_7 vss rppd w=0.5u l=300u
+xtimer_r8 timer_7 timer_8 vss rppd w=0.5u l=300u
+xtimer_r9 timer_8 timer_9 vss rppd w=0.5u l=300u
+xtimer_r10 timer_9 timer_10 vss rppd w=0.5u l=300u
+xtimer_r11 timer_10 timer_11 vss rppd w=0.5u l=300u
+xtimer_r12 timer_11 timer_12 vss rppd w=0.5u l=300u
+xtimer_r13 timer_12 timer_13 vss rppd w=0.5u l=300u
+xtimer_r14 timer_13 timer_14 vss rppd w=0.5u l=300u
+xtimer_r15 timer_14 timer_15 vss rppd w=0.5u l=300u
+xtimer_r16 timer_15 timer vss rppd w=0.5u l=300u
 xtimer_clear timer onb vss vss sg13_hv_nmos w=1u l=0.45u ; holds the timer fresh while en is low
-xalive_p alive timer vact vact sg13_hv_pmos w=2u l=1u
-xalive_n alive timer vss vss sg13_hv_nmos w=0.3u l=12u ; weak, so the trip sits high
+xalive_p alive timer vact vact sg13_hv_pmos w=1u l=8u ; balanced and long, trips at 0.485 to 0.488 vact
+xalive_n alive timer vss vss sg13_hv_nmos w=0.3u l=8u
 
 * safe: vdd present and the watchdog alive, cuts the outputs at once when low
 xsafe_n1 safe_b present safe_mid vss sg13_hv_nmos w=1u l=0.45u
@@ -113,12 +122,14 @@ xg2_off g2 safe vact vact sg13_hv_pmos w=2u l=0.4u
 * of about 63 ohm and 155 pf, tau 10 ns; the pull-ups sit on the rail, with
 * their wells, and a small nmos beside each follows the rail from 0 v
 xe1_up e1_up g1 rail rail sg13_hv_pmos w=560u l=0.4u ng=56 ; 9 ohm, 2.3 times the nmos width for equal saturation current
-xe1_pass e1_up b1 rail vss sg13_hv_nmos w=10u l=0.45u ; carries the ramp below the pmos threshold, off once e1 is up
+xe1_pass e1_up b1 e1_pass_top vss sg13_hv_nmos w=10u l=0.45u ; carries the ramp below the pmos threshold, off once e1 is up
+xe1_pass_safe e1_pass_top safe rail vss sg13_hv_nmos w=10u l=0.45u ; off with safe, or the pass holds e1 near 0.3 v against e1_down
 xe1_down e1_down g1 vss vss sg13_hv_nmos w=240u l=0.45u ng=24 ; 6 ohm, nearly flat over corners
 xe1_r_up e1_up e1 vss rppd w=50u l=9.2u ; 49 ohm, shorter by the header
 xe1_r_down e1 e1_down vss rppd w=50u l=10.65u ; 57 ohm
 xe2_up e2_up g2 rail rail sg13_hv_pmos w=560u l=0.4u ng=56
-xe2_pass e2_up b2 rail vss sg13_hv_nmos w=10u l=0.45u
+xe2_pass e2_up b2 e2_pass_top vss sg13_hv_nmos w=10u l=0.45u
+xe2_pass_safe e2_pass_top safe rail vss sg13_hv_nmos w=10u l=0.45u
 xe2_down e2_down g2 vss vss sg13_hv_nmos w=240u l=0.45u ng=24
 xe2_r_up e2_up e2 vss rppd w=50u l=9.2u
 xe2_r_down e2 e2_down vss rppd w=50u l=10.65u
@@ -127,6 +138,8 @@ xe2_r_down e2 e2_down vss rppd w=50u l=10.65u
 cw_timer timer vss 10f
 cw_shift shift vss 3f
 cw_shiftb shiftb vss 3f
+cw_req_gated req_gated vss 3f
+cw_req_gated_b req_gated_b vss 3f
 cw_rail rail vss 60f
 cw_rail_gate rail_gate vss 10f
 cw_g1 g1 vss 30f

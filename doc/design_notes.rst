@@ -292,7 +292,15 @@ limiting, so nothing clips such a step.
   to 52% FS), a per-frame spread of 8.9% FS, 2.00 mW, valid high and the mass at -10.4 nm at the
   end, and sum and the mass down to -0.32 and -0.34 V. Gear costs about a third more time at tt (the
   closed-loop deck at tt reached 324 us in the time the trapezoidal run needed for 439 us), which
-  CI's time cannot carry, so the decks keep the damped trapezoidal rule and ss stays open.
+  CI's time cannot carry, so the decks kept the damped trapezoidal rule and ss stayed open.
+* The closed-loop deck at ss on 16a3db6 (drawn cells, trapezoidal rule, by hand) stopped at 13.05 us,
+  as in CI; with the watchdog change below it stopped at 55.0 us, and with 3 fF of wire on the
+  actuator's gated req and its complement at 161.2 us. A deck of pwmgen driving both actuators for
+  40 frames with a slowly swept command (scratch, not kept) stopped at random crossings, about one in
+  30 to 120, and moved its stop with every change to the req chain, so single runs cannot rank such
+  changes. A closed-loop run has 120 crossings. The calibration deck at ss no longer stops at 8.418
+  us on the drawn cells, with or without those changes (four runs to 25 us). The whole-circuit
+  decks (closed loop and calibration) therefore use Gear's method now, at a third more time.
 
 The closed-loop deck at tt with the new pwmgen and the drawn cells' merged extracted netlists
 (scripts/devsim.py by hand, 96 minutes with four other runs on the machine) read 48.73% FS on the
@@ -590,6 +598,14 @@ uses vact, its ss_cold_highvact figures are the ss figures.
      - 0.324
      - 4.2e-7
      - 1.9e-6
+   * - the same after the watchdog change
+     - 0 V
+     - 2.5e-7
+     - 9.4e-8
+     - 9.0e-8
+     - 2.6e-7
+     - 1.6e-7
+     - 1.5e-7
 
 What failed there:
 
@@ -598,10 +614,19 @@ What failed there:
   extracted netlists (scripts/devsim.py with that corner), ngspice found it by source stepping and
   the deck settled in 25.2 us. Why the schematic netlist failed was not found, and an operating
   point reached only by source stepping is fragile.
-* The actuator's watchdog at ff transistors with wcs passives: the electrode's fall ends 9.77 us
-  after the last sense edge against 6.59 us at ff, so it still holds 0.324 V at 10 us. The timer is
-  an rppd chain into a MIM capacitor, both at their slow end with wcs passives; that is the likely
-  cause, not yet checked.
+* The actuator's watchdog at ff transistors with wcs passives: the electrode's fall ended 9.77 us
+  after the last sense edge against 6.59 us at ff, so it still held 0.324 V at 10 us. Two causes: the
+  trip inverter, weak on its NMOS side, tripped between 0.669 and 0.739 of vact over the transistor
+  corners, on top of the timer's RC spread of 1.52 (rppd 234 to 286 ohm/sq and its temperature
+  terms, MIM +/-10%); and after the cut the pass NMOS beside each pull-up held the electrode near
+  0.33 V against the pull-down until the rail fell (0.86 us at ff_wcs). Mended: a balanced, long trip
+  inverter (0.485 to 0.488 of vact at every corner), the timer at 2.47 Mohm in sixteen parts (tau 10
+  us on the same 4 pF), and an NMOS in series with each pass device that safe turns off. The cut now
+  comes 5.84 us (ss_bcs) to 8.73 us (ff_wcs) after the last sense edge, against a frame of 3.91 us,
+  and the electrode is at most 2.6e-7 V at 10 us at tt, ss, ff and the four crossings
+  (actuator_stop by hand and make crossed). actuator_block at tt, ss and ff: edge 22.7, 25.3 and
+  20.8 ns, skew at most 0.75 ns, enable and disable ramps and idle transitions as before;
+  actuator_power at tt, ss and ff: at most 2.8e-6 V on the electrodes before vdd is up.
 * The compensator's Kp at the tick-7.5 sample missed at every corner, crossed or locked (-0.31 at
   ss, 0.57 to 0.67 elsewhere, 10 to 15% of the step unsettled): the D branch was not settled by 7.5.
   Mended in part (Compensator): with the join at 4.5, Kp at 7.5 is 0.77 to 1.05 and 3.2 to 4.8% of
