@@ -73,6 +73,14 @@ Compensator
   small sum of three large terms (24.8, -32.1, 8.0), so 1% on the first term moves it by 0.25. The
   kick lands once after each swap, release or search, in the first frame that the D branch is on; its
   cause was not found.
+* The closed-loop deck at tt with the join at 4.5 (16a3db6, trapezoidal rule, drawn cells,
+  scripts/devsim.py by hand) read 48.93% FS on the mean of the last 40 frames, with a per-frame spread
+  of 10.15% FS (2.60% FS rms), 2.46 mW, valid high and the mass at -23.6 nm. The means of its even
+  and odd frames were 48.3 and 49.6% FS, against 46.9 and 50.6% FS in the CI run of 3c713c4 (join at
+  6.0), each with 2.4 to 2.6% FS rms. With e held at zero the block deck's output agrees within 0.9 mV
+  from frame to frame at tt, so the spread does not come from the compensator alone; the loop's high
+  gain at half the frame rate (Kp + 4 Kd, about 65) on the mass's motion within each frame is the
+  next suspect, not checked.
 * The history capacitors return signal charge through vcm. With the bias cell's 25 kohm vcm the
   block deck's D-on gain collapses, so the deck uses 1 kohm (parameter rvcm). In the whole circuit
   vcm sat 25.8 mV above its frame-16 value at the instant cal_bypass rose (calibration run at tt by
