@@ -14,11 +14,13 @@ silpend closed loop from balance at half full scale
 .param run_frames=100
 .param t_stop={t_en + (run_frames + 20)*16*tick}
 * rshunt gives the held plates of the compensator a dc path for the operating point
+* xmu 0.3 damps the trapezoidal rule, which otherwise rang on the small internal nodes of the
+* standard cells and switches until a clock edge stalled the step
 * chgtol at a gate's charge and the 10 ns step ceiling make the step control resolve every gate
 * transition; with the default chgtol a step left a gate at mid-rail and newton diverged into nan
-* gear: with the damped trapezoidal rule newton still diverged now and then at ss where a
-* comparator crossing starts the req chain (stops at 13 to 161 us); gear costs about a third more
-.options klu method=gear reltol=2e-3 rshunt=1e10 chgtol=1e-17
+* at ss newton still diverges now and then where a comparator crossing starts the req chain;
+* gear ran through there but costs about a third more, beyond the closed-loop run's time limit
+.options klu method=trap xmu=0.3 reltol=2e-3 rshunt=1e10 chgtol=1e-17
 
 * supplies, reference current and controls through real source impedances
 vsupply vdd_src 0 {vdd}

@@ -307,8 +307,17 @@ limiting, so nothing clips such a step.
   40 frames with a slowly swept command (scratch, not kept) stopped at random crossings, about one in
   30 to 120, and moved its stop with every change to the req chain, so single runs cannot rank such
   changes. A closed-loop run has 120 crossings. The calibration deck at ss no longer stops at 8.418
-  us on the drawn cells, with or without those changes (four runs to 25 us). The whole-circuit
-  decks (closed loop and calibration) therefore use Gear's method now, at a third more time.
+  us on the drawn cells, with or without those changes (four runs to 25 us).
+* With Gear's method in the closed-loop and calibration decks (CI run of .ci/run on a clean clone
+  of 4fca2fd, with three runs by hand beside it), none of the three closed-loop runs stopped, but
+  all three reached the bench's 120-minute limit before their end (ss at about 385 us and ff at
+  about 430 us of 470 us, from the log's last time stamps), so balance and power gave no value and
+  the spec check failed. The decks went back to the damped trapezoidal rule, whose closed-loop run
+  at tt took about 100 minutes in CI.
+* The calibration deck at tt with Gear's method on 69ca64d (by hand, with the CI run beside it):
+  cal_done 117.72 us after en, code 21, vcm 13.6 mV from its final value at frame 16, the trimmed
+  readout's last two windows +0.20 and -0.39% FS (not settled; mean of the last 20 frames +2.09% FS,
+  3.55% FS rms), untrimmed mean +0.81% FS (1.77% FS rms).
 
 The closed-loop deck at tt with the new pwmgen and the drawn cells' merged extracted netlists
 (scripts/devsim.py by hand, 96 minutes with four other runs on the machine) read 48.73% FS on the
@@ -402,6 +411,10 @@ and 2.93 iterations a point, about as before; its 66.7 s a frame came with a loa
 cores (the CI run beside it), so that time is not comparable. The closed-loop deck at tt by hand
 took 75 minutes for its 120 frames (37.7 s a frame on average over the settle and run states), with
 two to four other runs on the machine.
+
+With Gear's method (69ca64d, make timed's script by hand at tt with Gear in the deck, load average
+3.2 to 6.0 on the 8 cores with the CI run beside it) a run-state frame took 65.4 s: 3,777 time points of which 939
+rejected, and 2.81 iterations a point, against 2,638, 604 and 2.93 with the damped trapezoidal rule.
 
 At 42 to 54 s a frame the closed-loop deck (120 frames) takes about 85 to 110 minutes and the
 calibration deck (84.5 frames) about 60 to 75 minutes on one core; the CI run's closed loop at tt

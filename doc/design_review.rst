@@ -158,8 +158,9 @@ Findings on the first landing and on the gates-and-phases change
        pwmgen's end gate and req latch the late input sits next to the output. Not cured at ss:
        there the comparator's crossing still carries the req chain into the reference actuator's
        level shifter within one step, and Newton diverges (design notes, "The stop at ss").
-       With the trapezoidal rule the stops came at random crossings, one in about 30 to 120, so
-       the closed-loop and calibration decks now use Gear's method, at a third more time.
+       With the trapezoidal rule the stops come at random crossings, one in about 30 to 120.
+       Gear's method ran through, but the closed-loop runs then outlast their 120-minute limit in
+       CI, so the decks keep the trapezoidal rule.
      - Every whole-circuit deck of signoff/silpend.toml at tt, ss, ff and on the ten seeds; the
        runs that ended are listed in the design notes.
    * - R2

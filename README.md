@@ -60,7 +60,12 @@ The closed-loop deck at tt (CI, and the same figures by hand with scripts/devsim
 on the mean of the last 40 frames, ended with the mass at -25.5 nm and valid high, and drew 2.47 mW.
 The per-frame reading still spreads over 10.8% FS in those frames (15.6% at ff), and across the
 actuator's enable the mass and sum dip to -0.26 and -0.24 V for about 10 ns (design notes, "State
-changes"). The compensator's D branch is not settled at tick 7.5 (benches/compensator_block.sp).
+changes"). The compensator's D branch now joins at tick 4.5, which leaves 3.0 to 4.8% of a step
+unsettled at the 7.5 sample instead of 11.6 to 14.2% (benches/compensator_block.sp by hand); the
+closed-loop deck at tt by hand with it read 48.93% FS with a spread of 10.15% FS. Those changes and
+the actuator's new watchdog came after the CI run of 3c713c4. A CI run of 4fca2fd with Gear's method
+in the whole-circuit decks failed: its three closed-loop runs reached their 120-minute limit before
+their end, so the decks went back to the trapezoidal rule (design notes, "The stop at ss").
 
 A whole-circuit frame costs about 42 s on one ngspice thread at tt in the settle state and 54 s in
 the run state (make timed, before the cells were drawn; design notes, "Gates and phases"), against
