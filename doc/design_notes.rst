@@ -310,7 +310,7 @@ limiting, so nothing clips such a step.
   us on the drawn cells, with or without those changes (four runs to 25 us).
 * With Gear's method in the closed-loop and calibration decks (CI run of .ci/run on a clean clone
   of 4fca2fd, with three runs by hand beside it), none of the three closed-loop runs stopped, but
-  all three reached the bench's 120-minute limit before their end (ss at about 385 us and ff at
+  all three reached the bench's 120-minute limit before their end (ss at about 380 us and ff at
   about 430 us of 470 us, from the log's last time stamps), so balance and power gave no value and
   the spec check failed. The decks went back to the damped trapezoidal rule, whose closed-loop run
   at tt took about 100 minutes in CI.
