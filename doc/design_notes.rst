@@ -501,7 +501,9 @@ the specification's ranges allow and the locked corners do not visit. The table 
 that script on the schematic cells of commit c41bbf1 (before the cells were drawn), 40 runs in
 17.6 minutes with two at a time, plus the same decks at ss and ff for comparison. The compensator
 rows with the join at 4.5 come from the same script on the changed block deck (4 runs in 7.3
-minutes) and scripts/devsim.py by hand at ss and ff. Where a deck never
+minutes) and scripts/devsim.py by hand at ss and ff. The actuator_stop row after the watchdog
+change comes from scripts/crossed.py at the four crossings and scripts/devsim.py by hand at ss and
+ff, on the cell of 4fca2fd. Where a deck never
 uses vact, its ss_cold_highvact figures are the ss figures.
 
 .. list-table::
