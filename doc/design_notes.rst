@@ -317,7 +317,11 @@ limiting, so nothing clips such a step.
 * The calibration deck at tt with Gear's method on 69ca64d (by hand, with the CI run beside it):
   cal_done 117.72 us after en, code 21, vcm 13.6 mV from its final value at frame 16, the trimmed
   readout's last two windows +0.20 and -0.39% FS (not settled; mean of the last 20 frames +2.09% FS,
-  3.55% FS rms), untrimmed mean +0.81% FS (1.77% FS rms).
+  3.55% FS rms), untrimmed mean +0.81% FS (1.77% FS rms). The same at ss: cal_done 117.73 us, code
+  21, vcm 17.4 mV from its final value at frame 16, trimmed windows -0.06 and -0.16% FS (not settled;
+  last 20 frames -0.59% FS, 2.19% FS rms), untrimmed mean +2.16% FS (2.73% FS rms).
+* The CI run of e1d1f1b (trapezoidal rule again), started at the end of this work, stopped the
+  closed-loop deck at ss at 8.416 us.
 
 The closed-loop deck at tt with the new pwmgen and the drawn cells' merged extracted netlists
 (scripts/devsim.py by hand, 96 minutes with four other runs on the machine) read 48.73% FS on the
