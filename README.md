@@ -70,7 +70,7 @@ their end, so the decks went back to the trapezoidal rule (design notes, "The st
 A whole-circuit frame costs about 42 s on one ngspice thread at tt in the settle state and 54 s in
 the run state (make timed, before the cells were drawn; design notes, "Gates and phases"), against
 the 12 s that the plan set. The closed-loop deck therefore takes about 100 minutes a run, and CI
-stops each calibration run after 15 minutes so that the closed-loop runs keep the cores; the
+stops each calibration run at the bench's 5-minute limit so that the closed-loop runs keep the cores; the
 calibration rows stay open in signoff/pending until the frame is cheaper. The CI run took 110
 minutes on 8 cores.
 
