@@ -2,13 +2,16 @@
 
 silpend is an analog IP block for IHP SG13G2: a force-balance readout for a capacitive MEMS
 accelerometer. It holds the proof mass at rest with time-controlled (PWM) electrostatic force
-feedback and reports the force as the duty of its `pwm` output. Each 256 kHz frame senses the mass
-position with a correlated-double-sampling charge amplifier, turns it into a command with a
-switched-capacitor PD compensator, and applies the full actuation voltage to one electrode for a
-time set by a ramp and comparator. Because the force is set by time and not by voltage, a mismatch
-between the two actuation capacitors changes gain and offset only. At enable, the control logic
-swaps the sensor for a matched reference pair, searches a 6-bit trim code that nulls the readout's
-own offset, holds it and connects the sensor.
+feedback and reports the force as the duty of its `pwm` output. pwm rises at tick 4 of each 16-tick
+frame of the 4.096 MHz clock, and its duty runs from 25% at -FS through 50% at zero to 75% at +FS.
+Full scale is C0 vact (vact - 2 vcmi) / (4 d0 m), with C0 the 140 pF of each electrode at rest, d0
+the 10 um gap, m the 0.64 mg mass and vcmi 0.3 V: about 4.0, 5.0 and 6.0 g at 3.0, 3.3 and 3.6 V of
+vact. Each 256 kHz frame senses the mass position with a correlated-double-sampling charge
+amplifier, turns it into a command with a switched-capacitor PD compensator, and applies the full
+actuation voltage to one electrode for a time set by a ramp and comparator. Because the force is set
+by time and not by voltage, a mismatch between the two actuation capacitors changes gain and offset
+only. At enable, the control logic swaps the sensor for a matched reference pair, searches a 6-bit
+trim code that nulls the readout's own offset, holds it and connects the sensor.
 
 ```
     sensor (bench)                              refpair
@@ -94,6 +97,9 @@ Two commands do all the work on a machine that has the tools below:
 |---|---|
 | `make typical` | builds the sensor model, the logic library and the gm/ID tables, then runs the calibration deck and the closed-loop deck at the typical corner by hand, without CI's time limits, and prints their figures (about 3 hours on one core) |
 | `make test` | builds everything from source, runs the Python tests, runs `signoff run` on each configuration in signoff/, and prints the open items |
+
+cells/silpend.spice names the logic library as $ROOT/build/cosim/silpend_ctrl_cosim.so, which make
+builds; a deck of your own replaces $ROOT with the project's path.
 
 Recorded whole-circuit runs at one corner (CORNER=tt by default), each printing its figures:
 
