@@ -6,12 +6,13 @@ feedback and reports the force as the duty of its `pwm` output. pwm rises at tic
 frame of the 4.096 MHz clock, and its duty runs from 25% at -FS through 50% at zero to 75% at +FS.
 Full scale is C0 vact (vact - 2 vcmi) / (4 d0 m), with C0 the 140 pF of each electrode at rest, d0
 the 10 um gap, m the 0.64 mg mass and vcmi 0.3 V: about 4.0, 5.0 and 6.0 g at 3.0, 3.3 and 3.6 V of
-vact. Each 256 kHz frame senses the mass position with a correlated-double-sampling charge
-amplifier, turns it into a command with a switched-capacitor PD compensator, and applies the full
-actuation voltage to one electrode for a time set by a ramp and comparator. Because the force is set
-by time and not by voltage, a mismatch between the two actuation capacitors changes gain and offset
-only. At enable, the control logic swaps the sensor for a matched reference pair, searches a 6-bit
-trim code that nulls the readout's own offset, holds it and connects the sensor.
+vact, as the closed-loop deck computes it (afs_g in benches/closedloop.sp). Each 256 kHz frame
+senses the mass position with a correlated-double-sampling charge amplifier, turns it into a command
+with a switched-capacitor PD compensator, and applies the full actuation voltage to one electrode
+for a time set by a ramp and comparator. Because the force is set by time and not by voltage, a
+mismatch between the two actuation capacitors changes gain and offset only. At enable, the control
+logic swaps the sensor for a matched reference pair, searches a 6-bit trim code that nulls the
+readout's own offset, holds it and connects the sensor.
 
 ```
     sensor (bench)                              refpair
